@@ -1,0 +1,51 @@
+# potter-tdc build and measurement targets
+
+CORNER ?= tt_1v80_27
+CONFIG := signoff/potter_tdc.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists rtl transfer testmode core model-sweep unit signoff test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: build/rtl/tdc_ctrl.vvp
+
+# xschem needs a writable ~/.xschem, or parallel runs can exit without a netlist
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+include mk/ctrl.mk
+
+# measurements at one corner
+transfer testmode: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+core:
+	@echo "make core: the drawn time-amplifier core is not built yet (see signoff/pending)"; exit 1
+
+model-sweep:
+	@echo "make model-sweep: the real-number model is not built yet (see signoff/pending)"; exit 1
+
+# the project's tests: unit tests, the controller self-check, then sign-off of every configuration
+unit: build/rtl/ctrl_tb.log
+	tclsh tests/run.tcl
+
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all unit signoff
+
+clean:
+	rm -rf build
