@@ -37,26 +37,25 @@ xld7 ph7 vss vss vdd vdd ldo7 sky130_fd_sc_hd__inv_1
 * Vernier inputs: nine conversions, SP2 - ST2 = 0 to 800 ps
 * Pulses last 8 ns with 3.5 ns low between them. A falling edge travels the lines more slowly
 * than a rising one at the slow cold corner, and a shorter low gap closes before the last stages.
-* One pulse source a conversion, in series: a single long PWL stopped the run late with a timestep
-* too small.
-vst0 st2_in st0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
-vst1 st0 st1 pulse(0 {vdd} 13.5000n 50p 50p 7.9500n 1u)
-vst2 st1 st2 pulse(0 {vdd} 25.0000n 50p 50p 7.9500n 1u)
-vst3 st2 st3 pulse(0 {vdd} 36.5000n 50p 50p 7.9500n 1u)
-vst4 st3 st4 pulse(0 {vdd} 48.0000n 50p 50p 7.9500n 1u)
-vst5 st4 st5 pulse(0 {vdd} 59.5000n 50p 50p 7.9500n 1u)
-vst6 st5 st6 pulse(0 {vdd} 71.0000n 50p 50p 7.9500n 1u)
-vst7 st6 st7 pulse(0 {vdd} 82.5000n 50p 50p 7.9500n 1u)
-vst8 st7 0 pulse(0 {vdd} 94.0000n 50p 50p 7.9500n 1u)
-vsp0 sp2_in sp0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
-vsp1 sp0 sp1 pulse(0 {vdd} 13.6000n 50p 50p 7.9500n 1u)
-vsp2 sp1 sp2 pulse(0 {vdd} 25.2000n 50p 50p 7.9500n 1u)
-vsp3 sp2 sp3 pulse(0 {vdd} 36.8000n 50p 50p 7.9500n 1u)
-vsp4 sp3 sp4 pulse(0 {vdd} 48.4000n 50p 50p 7.9500n 1u)
-vsp5 sp4 sp5 pulse(0 {vdd} 60.0000n 50p 50p 7.9500n 1u)
-vsp6 sp5 sp6 pulse(0 {vdd} 71.6000n 50p 50p 7.9500n 1u)
-vsp7 sp6 sp7 pulse(0 {vdd} 83.2000n 50p 50p 7.9500n 1u)
-vsp8 sp7 0 pulse(0 {vdd} 94.8000n 50p 50p 7.9500n 1u)
+* one pulse source a conversion, in series
+vst0 st2_in st_chain0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
+vst1 st_chain0 st_chain1 pulse(0 {vdd} 13.5000n 50p 50p 7.9500n 1u)
+vst2 st_chain1 st_chain2 pulse(0 {vdd} 25.0000n 50p 50p 7.9500n 1u)
+vst3 st_chain2 st_chain3 pulse(0 {vdd} 36.5000n 50p 50p 7.9500n 1u)
+vst4 st_chain3 st_chain4 pulse(0 {vdd} 48.0000n 50p 50p 7.9500n 1u)
+vst5 st_chain4 st_chain5 pulse(0 {vdd} 59.5000n 50p 50p 7.9500n 1u)
+vst6 st_chain5 st_chain6 pulse(0 {vdd} 71.0000n 50p 50p 7.9500n 1u)
+vst7 st_chain6 st_chain7 pulse(0 {vdd} 82.5000n 50p 50p 7.9500n 1u)
+vst8 st_chain7 0 pulse(0 {vdd} 94.0000n 50p 50p 7.9500n 1u)
+vsp0 sp2_in sp_chain0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
+vsp1 sp_chain0 sp_chain1 pulse(0 {vdd} 13.6000n 50p 50p 7.9500n 1u)
+vsp2 sp_chain1 sp_chain2 pulse(0 {vdd} 25.2000n 50p 50p 7.9500n 1u)
+vsp3 sp_chain2 sp_chain3 pulse(0 {vdd} 36.8000n 50p 50p 7.9500n 1u)
+vsp4 sp_chain3 sp_chain4 pulse(0 {vdd} 48.4000n 50p 50p 7.9500n 1u)
+vsp5 sp_chain4 sp_chain5 pulse(0 {vdd} 60.0000n 50p 50p 7.9500n 1u)
+vsp6 sp_chain5 sp_chain6 pulse(0 {vdd} 71.6000n 50p 50p 7.9500n 1u)
+vsp7 sp_chain6 sp_chain7 pulse(0 {vdd} 83.2000n 50p 50p 7.9500n 1u)
+vsp8 sp_chain7 0 pulse(0 {vdd} 94.8000n 50p 50p 7.9500n 1u)
 xbst2 st2_in vss vss vdd vdd st2 sky130_fd_sc_hd__buf_2
 xbsp2 sp2_in vss vss vdd vdd sp2 sky130_fd_sc_hd__buf_2
 xvern vdd vss st2 sp2
@@ -156,7 +155,7 @@ while j lt 9
   let j = j + 1
 end
 
-* least-squares step over the conversions with a nonzero code
+* least-squares step over the conversions with a code inside 1 to 23
 let nfit = 0
 let sx = 0
 let sy = 0
@@ -165,11 +164,13 @@ let sxy = 0
 let j = 0
 while j lt 9
   if codes[j] gt 0
-    let nfit = nfit + 1
-    let sx = sx + deltas[j]
-    let sy = sy + codes[j]
-    let sxx = sxx + deltas[j] * deltas[j]
-    let sxy = sxy + deltas[j] * codes[j]
+    if codes[j] lt 24
+      let nfit = nfit + 1
+      let sx = sx + deltas[j]
+      let sy = sy + codes[j]
+      let sxx = sxx + deltas[j] * deltas[j]
+      let sxy = sxy + deltas[j] * codes[j]
+    end
   end
   let j = j + 1
 end

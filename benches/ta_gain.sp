@@ -126,6 +126,9 @@ while k < nconv
 end
 let fit = (8 * sxy - sx * sy) / (8 * sxx - sx * sx)
 echo "gain_fit = $&fit"
+* ST2 to SP2 at zero residue: the offset that sets the fine code of the shortest residue
+let tout0_ps = tout[0] * 1e12
+echo "tout0_ps = $&tout0_ps"
 
 let emax = 0
 let fmax = 0

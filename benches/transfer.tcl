@@ -68,6 +68,7 @@ proc simulate {name test_mode intervals} {
         "transfer run $name" \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
+        ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"" \
         ".include \"[file join $dir column_rig.sp]\"" \
         ".param slot=$slot" \
         "vdd VDD 0 {vdd}" \

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -920 0 0 {name=p3 lab=FRST}
+C {ipin.sym} -400 -940 0 0 {name=p3a lab=ARM}
 C {ipin.sym} -400 -880 0 0 {name=p4 lab=VBP}
 C {ipin.sym} -400 -840 0 0 {name=p5 lab=VBPC}
 C {ipin.sym} -400 -800 0 0 {name=p6 lab=VPED}
@@ -51,7 +52,7 @@ C {lab_pin.sym} 580 -740 0 0 {name=l22 lab=UPB}
 C {lab_pin.sym} 620 -770 0 0 {name=l23 lab=X1}
 C {lab_pin.sym} 620 -740 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -630 0 0 {name=MK1 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -600 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 620 -600 0 0 {name=l25 lab=K1}
 C {lab_pin.sym} 580 -630 0 0 {name=l26 lab=UP}
 C {lab_pin.sym} 620 -660 0 0 {name=l27 lab=X1}
 C {lab_pin.sym} 620 -630 0 0 {name=l28 lab=VDD}
@@ -101,7 +102,7 @@ C {lab_pin.sym} 1480 -740 0 0 {name=l58 lab=DNB}
 C {lab_pin.sym} 1520 -770 0 0 {name=l59 lab=X2}
 C {lab_pin.sym} 1520 -740 0 0 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -630 0 0 {name=MK2 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -600 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 1520 -600 0 0 {name=l61 lab=K2}
 C {lab_pin.sym} 1480 -630 0 0 {name=l62 lab=DN}
 C {lab_pin.sym} 1520 -660 0 0 {name=l63 lab=X2}
 C {lab_pin.sym} 1520 -630 0 0 {name=l64 lab=VDD}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 2380 -740 0 0 {name=l94 lab=RUNB}
 C {lab_pin.sym} 2420 -770 0 0 {name=l95 lab=X3}
 C {lab_pin.sym} 2420 -740 0 0 {name=l96 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -630 0 0 {name=MK3 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -600 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 2420 -600 0 0 {name=l97 lab=K3}
 C {lab_pin.sym} 2380 -630 0 0 {name=l98 lab=RUN}
 C {lab_pin.sym} 2420 -660 0 0 {name=l99 lab=X3}
 C {lab_pin.sym} 2420 -630 0 0 {name=l100 lab=VDD}
@@ -299,3 +300,19 @@ C {lab_pin.sym} 3620 -550 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 3580 -520 0 0 {name=l206 lab=V2}
 C {lab_pin.sym} 3620 -490 0 0 {name=l207 lab=VDD}
 C {lab_pin.sym} 3620 -520 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -520 0 0 {name=MA1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -550 0 0 {name=MA1d lab=K1}
+C {lab_pin.sym} 680 -520 0 0 {name=MA1g lab=ARM}
+C {lab_pin.sym} 720 -490 0 0 {name=MA1s lab=VSS}
+C {lab_pin.sym} 720 -520 0 0 {name=MA1b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -520 0 0 {name=MA2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -550 0 0 {name=MA2d lab=K2}
+C {lab_pin.sym} 1580 -520 0 0 {name=MA2g lab=ARM}
+C {lab_pin.sym} 1620 -490 0 0 {name=MA2s lab=VSS}
+C {lab_pin.sym} 1620 -520 0 0 {name=MA2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -520 0 0 {name=MA3 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -550 0 0 {name=MA3d lab=K3}
+C {lab_pin.sym} 2480 -520 0 0 {name=MA3g lab=ARM}
+C {lab_pin.sym} 2520 -490 0 0 {name=MA3s lab=VSS}
+C {lab_pin.sym} 2520 -520 0 0 {name=MA3b lab=VSS}
+T {dump path off while idle: the sources draw nothing between conversions} 700 -470 0 0 0.2 0.2 {}
