@@ -24,14 +24,11 @@ build/spice/%.spice: xschem/%.sch
 
 include mk/ctrl.mk
 
-# Measurements at one corner. The transfer sweep needs far longer than CI gives it, so this
-# target runs it from a copy of the configuration with a longer time limit.
-testmode: all
-	signoff sim $(CONFIG) testmode --corner $(CORNER)
-
-transfer: all
-	sed 's/^minutes = 25$$/minutes = 300/' $(CONFIG) > build/transfer.toml
-	signoff sim build/transfer.toml transfer --corner $(CORNER)
+# Measurements at one corner. Both need far longer than CI gives them, so they run from a
+# copy of the configuration with a five-hour limit.
+testmode transfer: all
+	sed 's/^minutes = 5$$/minutes = 300/' $(CONFIG) > build/long.toml
+	signoff sim build/long.toml $@ --corner $(CORNER)
 
 core:
 	@echo "make core: the drawn time-amplifier core is not built yet (see signoff/pending)"; exit 1
