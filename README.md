@@ -13,7 +13,21 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), with fixed seeds, made by `signoff run` in CI on this machine: the runs of 2026-12-19 22:55 (first run, with longer limits) and of 2026-12-20 00:06 (the present configuration). Rows that are not met stand in `signoff/pending` with their figures.
+
+| Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
+|---|---|---|---|---|
+| Time-amplifier gain, residues 10 to 250 ps | 4.02 to 4.14, met | 4.03 to 4.19 at ff_1v98_m40 (4.19 at 10 ps); void at both ss corners | 3.84 to 4.16 | ta_gain, 22:55 and 00:06 |
+| Gain spread, 30 mismatch samples | 1.86% | | 1% | ta_gain, 22:55 |
+| C1 over C2 ramp slope | 3.93 | 3.76 at ss_1v62_125, 3.95 elsewhere | 3.84 to 4.16 (own row) | ta_gain, 22:55 |
+| Comparator delay spread, 0.05 to 0.65 V | 2.4 ps | 1.8 ps ff, 11.9 ps ss_1v62_125, 17.9 ps ss_1v62_m40 | 10 ps (own row) | comparator, 22:55 |
+| Average supply current, 1 MS/s, 20 ns | 183 uA, column and the controller's output buffers | | 300 uA | supply, 22:55 |
+| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | bias_startup, signoff sim at 00:35 |
+| Fine codes per coarse step, test mode | not measured: time-out | | 12 to 20 | testmode |
+| DNL, missing codes, test-mode LSB agreement | not measured: time-out | | 0.9 LSB, 0, 10% | transfer |
+| LSB and linearity over the span | not measured: time-out | | 9 to 11 ps, 3 LSB | span |
+
+One normal conversion through the controller at typical (a private run of the column rig, 2026-12-19 22:50): STOP is sampled, the residue offset a is about 26 ps, a 101 ps residue comes out of the amplifier as 460 ps and reads as fine code 11, and DONE follows STOP by 8.5 ns. The ring ticks inside the column are 140 to 187 ps apart (mean about 161 ps), and the uneven spacing is what the per-phase weights of test mode correct.
 
 ## Using it
 
@@ -41,4 +55,14 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
 
 ## Simulation time
 
-SIMTIME_TABLE
+ngspice evaluates every device at every time point, and the column has about 2,300 transistors, so a time point costs 60 to 80 ms and a point of activity needs steps of about 20 ps to keep picosecond accuracy. Measured on this machine:
+
+| Run | Time | Notes |
+|---|---|---|
+| one normal conversion, 220 ns with the controller | 120 s, 1,891 time points | typical, run alone |
+| testmode, 36 pair conversions and the 400 ns window | more than 60 minutes at every corner | 22:55 run, eight runs sharing eight cores, stopped at its limit |
+| ta_gain, twelve residues | about 2 minutes a corner or sample | |
+| supply, three 1 us slots | 12 minutes | |
+| whole CI | 23 minutes | 00:06 run, eight cores; the whole-column benches stop at their limits |
+
+The transfer sweep is a coarse pass of twelve points over 300 ps, then every code edge bisected to 0.5 ps in at most three rounds. After test mode that is about 60 conversions of about a minute each. Neither it nor test mode fits in CI, so their rows are open.
