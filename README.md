@@ -22,7 +22,7 @@ Every figure below is from the schematic (no layout is drawn yet), with fixed se
 | C1 over C2 ramp slope | 3.93 | 3.76 at ss_1v62_125, 3.95 elsewhere | 3.84 to 4.16 (own row) | ta_gain, 22:55 |
 | Comparator delay spread, 0.05 to 0.65 V | 2.4 ps | 1.8 ps ff, 11.9 ps ss_1v62_125, 17.9 ps ss_1v62_m40 | 10 ps (own row) | comparator, 22:55 |
 | Average supply current, 1 MS/s, 20 ns | 183 uA, column and the controller's output buffers | | 300 uA | supply, 22:55 |
-| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | bias_startup, signoff sim at 00:35 |
+| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | bias_startup, CI run of 00:31 |
 | Fine codes per coarse step, test mode | not measured: time-out | | 12 to 20 | testmode |
 | DNL, missing codes, test-mode LSB agreement | not measured: time-out | | 0.9 LSB, 0, 10% | transfer |
 | LSB and linearity over the span | not measured: time-out | | 9 to 11 ps, 3 LSB | span |
@@ -63,6 +63,6 @@ ngspice evaluates every device at every time point, and the column has about 2,3
 | testmode, 36 pair conversions and the 400 ns window | more than 60 minutes at every corner | 22:55 run, eight runs sharing eight cores, stopped at its limit |
 | ta_gain, twelve residues | about 2 minutes a corner or sample | |
 | supply, three 1 us slots | 12 minutes | |
-| whole CI | 23 minutes | 00:06 run, eight cores; the whole-column benches stop at their limits |
+| whole CI | 24 minutes | CI run of 2026-12-20 00:31, eight cores; the whole-column benches stop at their limits |
 
 The transfer sweep is a coarse pass of twelve points over 300 ps, then every code edge bisected to 0.5 ps in at most three rounds. After test mode that is about 60 conversions of about a minute each. Neither it nor test mode fits in CI, so their rows are open.
