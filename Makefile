@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode core model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode convergence core model-sweep unit signoff test clean
 
 all: netlists rtl
 
@@ -24,11 +24,16 @@ build/spice/%.spice: xschem/%.sch
 
 include mk/ctrl.mk
 
-# Measurements at one corner. Both need far longer than CI gives them, so they run from a
-# copy of the configuration with a five-hour limit.
-testmode transfer: all
-	sed 's/^minutes = 5$$/minutes = 300/' $(CONFIG) > build/long.toml
-	signoff sim build/long.toml $@ --corner $(CORNER)
+# Measurements at one corner: the column bench's test mode, or its test mode and sweep
+testmode: all
+	signoff sim $(CONFIG) column --corner $(CORNER) -D parts=testmode
+
+transfer: all
+	signoff sim $(CONFIG) column --corner $(CORNER) -D "parts=testmode sweep"
+
+# solver settings of the timing benches against a tight reference, at typical and fast
+convergence: all
+	signoff sim benches/convergence.toml convergence --corner tt_1v80_27,ff_1v98_m40
 
 core:
 	@echo "make core: the drawn time-amplifier core is not built yet (see signoff/pending)"; exit 1

@@ -68,6 +68,7 @@ xlst st2 0 0 vdd vdd st2_load sky130_fd_sc_hd__buf_2
 xlsp sp2 0 0 vdd vdd sp2_load sky130_fd_sc_hd__buf_2
 
 .include $ROOT/spice/tdc_ta.sp
+.include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v1r) v(xta.v2) v(xta.open)
 .tran 1p 108n 0 5p

@@ -123,6 +123,13 @@ proc ctrl_vcd::read {args} {
     set previous_tvalid 0
     set count [llength $all]
 
+    # Each test step sets its own dither, one step after another, so a dither
+    # change closes the step before it; the sums held just before it give
+    # that step's fine code.
+    set snapshots {}
+    set sums ""
+    set previous_dither ""
+
     for {set i 0} {$i < $count} {} {
         set time [lindex $all $i 0]
         while {$i < $count && [lindex $all $i 0] == $time} {
@@ -146,6 +153,17 @@ proc ctrl_vcd::read {args} {
             }
             set previous_tvalid $tvalid
         }
+        if {[dict exists $bits tm_dither] && [dict exists $bits kq]} {
+            if {![catch {field_value $bits tm_dither} dither]} {
+                if {$previous_dither ne "" && $dither != $previous_dither && $sums ne ""} {
+                    lappend snapshots $sums
+                }
+                set previous_dither $dither
+            }
+            if {[catch {list [field_value $bits kq] [field_value $bits f0q]} sums]} {
+                set sums ""
+            }
+        }
     }
 
     set result [dict create conversions $conversions]
@@ -157,9 +175,35 @@ proc ctrl_vcd::read {args} {
         }
         dict set result test [dict create nwin [field_value $bits nwin] kq $kq \
             f0q [field_value $bits f0q] tvalid [field_value $bits tvalid] \
-            terr [field_value $bits terr] tvalid_ns $tvalid_ns]
+            terr [field_value $bits terr] tvalid_ns $tvalid_ns \
+            step_codes [step_codes $snapshots]]
     }
     return $result
+}
+
+# Fine codes of the 36 test steps (pairs 0 to 7, then the same-phase pair,
+# four dither settings each) from the sums held at the end of every step.
+# Empty when the record does not hold exactly 36 steps.
+proc ctrl_vcd::step_codes {snapshots} {
+    if {[llength $snapshots] != 36} {
+        return {}
+    }
+    set codes {}
+    set before [list 0 0]
+    set step 0
+    foreach after $snapshots {
+        set pair [expr {$step / 4}]
+        if {$pair < 8} {
+            set shift [expr {8 * $pair}]
+            set code [expr {(([lindex $after 0] >> $shift) & 0xff) - (([lindex $before 0] >> $shift) & 0xff)}]
+        } else {
+            set code [expr {[lindex $after 1] - [lindex $before 1]}]
+        }
+        lappend codes $code
+        set before $after
+        incr step
+    }
+    return $codes
 }
 
 # tclsh scripts/ctrl_vcd.tcl RUN_FOLDER, or the VCD files

@@ -2,7 +2,7 @@
 # sweep of (interval, code) samples, and the bisection that refines the edges
 
 namespace eval tdc_transfer {
-    namespace export analyse brackets next_points read_samples
+    namespace export analyse brackets next_points read_samples boundary_codes lsb_away_from fine_lsb raw_brackets sweep
 }
 
 # samples from a file of "interval_ps code" lines; # starts a comment
@@ -153,4 +153,133 @@ proc tdc_transfer::next_points {samples {width 0.5}} {
         lappend points [expr {($low + $high) / 2.0}]
     }
     return $points
+}
+
+# Codes that touch a coarse boundary: the code of the last sample before the
+# coarse count rises and the code of the first sample after it. Samples are
+# {interval_ps coarse code}.
+proc tdc_transfer::boundary_codes {samples} {
+    set samples [lsort -real -index 0 $samples]
+    set codes {}
+    foreach a [lrange $samples 0 end-1] b [lrange $samples 1 end] {
+        if {[lindex $b 1] > [lindex $a 1]} {
+            lappend codes [lindex $a 2] [lindex $b 2]
+        }
+    }
+    if {[llength $codes] == 0} {
+        error "the sweep crosses no coarse boundary"
+    }
+    return [lsort -unique -integer $codes]
+}
+
+# Mean width of the codes inside the sweep, leaving out the given codes
+proc tdc_transfer::lsb_away_from {result codes} {
+    set total 0.0
+    set count 0
+    dict for {code width} [dict get $result widths] {
+        if {$code ni $codes} {
+            set total [expr {$total + $width}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no code of the sweep lies away from the boundary"
+    }
+    return [expr {$total / $count}]
+}
+
+# LSB estimate from raw conversions {interval_ps coarse fine ...}: the least-
+# squares slope of the fine count against the interval within each coarse
+# count, since the fine count falls by one for every LSB of interval.
+proc tdc_transfer::fine_lsb {rows} {
+    set groups [dict create]
+    foreach row $rows {
+        lassign $row t c f
+        dict lappend groups $c [list $t $f]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    dict for {c points} $groups {
+        if {[llength $points] < 2} continue
+        set mt 0.0
+        set mf 0.0
+        foreach p $points {
+            set mt [expr {$mt + [lindex $p 0]}]
+            set mf [expr {$mf + [lindex $p 1]}]
+        }
+        set mt [expr {$mt / [llength $points]}]
+        set mf [expr {$mf / [llength $points]}]
+        foreach p $points {
+            lassign $p t f
+            set sxx [expr {$sxx + ($t - $mt) ** 2}]
+            set sxy [expr {$sxy + ($t - $mt) * ($f - $mf)}]
+        }
+    }
+    if {$sxx == 0 || $sxy >= 0} {
+        error "the fine code does not fall with the interval"
+    }
+    return [expr {-$sxx / $sxy}]
+}
+
+# Midpoints of adjacent raw conversions {interval_ps coarse fine ...} whose
+# counts differ and that lie further apart than width
+proc tdc_transfer::raw_brackets {rows width} {
+    set rows [lsort -real -index 0 $rows]
+    set next {}
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        if {([lindex $a 1] != [lindex $b 1] || [lindex $a 2] != [lindex $b 2])
+                && [lindex $b 0] - [lindex $a 0] > $width} {
+            lappend next [expr {([lindex $a 0] + [lindex $b 0]) / 2.0}]
+        }
+    }
+    return $next
+}
+
+# The sweep across one coarse boundary. convert takes a list of intervals and
+# returns raw conversions {interval_ps coarse fine ...} in the same order. A
+# locating pass finds the first rise of the coarse count and the LSB; one
+# point a code then covers codes_each_side codes either side of it, and every
+# change of the raw counts is bisected to 0.5 ps or a twentieth of an LSB,
+# whichever is finer. Edges of the raw counts are the edges of the corrected
+# codes, so the bisection needs no test-mode result.
+proc tdc_transfer::sweep {convert first step count codes_each_side max_rounds} {
+    set intervals {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend intervals [expr {$first + $step * $i}]
+    }
+    set rows [{*}$convert $intervals]
+    set boundary ""
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        if {[lindex $b 1] > [lindex $a 1]} {
+            set boundary [expr {([lindex $a 0] + [lindex $b 0]) / 2.0}]
+            break
+        }
+    }
+    if {$boundary eq ""} {
+        error "the locating pass saw only one coarse count"
+    }
+    set lsb [fine_lsb $rows]
+    set width [expr {min(0.5, $lsb / 20.0)}]
+
+    set low [expr {$boundary - $step / 2.0 - $codes_each_side * $lsb}]
+    set high [expr {$boundary + $step / 2.0 + $codes_each_side * $lsb}]
+    set points [expr {int(ceil(($high - $low) / $lsb)) + 1}]
+    set intervals {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend intervals [expr {$low + ($high - $low) * $i / ($points - 1)}]
+    }
+    set rows [{*}$convert $intervals]
+
+    set round 0
+    while 1 {
+        set next [raw_brackets $rows $width]
+        if {[llength $next] == 0} break
+        if {$round == $max_rounds} {
+            error "[llength $next] edges still open after $max_rounds rounds"
+        }
+        incr round
+        lappend rows {*}[{*}$convert $next]
+    }
+    return [dict create rows [lsort -real -index 0 $rows] lsb_estimate $lsb width $width \
+        rounds $round]
 }

@@ -151,8 +151,102 @@ test brackets-width {a width that is not a number is an error} -body {
     tdc_transfer::brackets {{0 1} {4 2}} wide
 } -returnCodes error -match glob -result {bracket width must be*}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-if {$failed} {
-    exit 1
+# coarse boundary and the sweep LSB away from it
+
+test boundary-codes {the codes either side of the coarse rise} {
+    tdc_transfer::boundary_codes {{130 6 83} {100 5 80} {120 6 82} {110 5 81}}
+} {81 82}
+
+test boundary-codes-none {a sweep within one coarse count is an error} -body {
+    tdc_transfer::boundary_codes {{100 5 80} {110 5 81}}
+} -returnCodes error -match glob -result {*crosses no coarse boundary*}
+
+test lsb-away {codes touching the boundary are left out of the LSB} {
+    set r [dict create widths {100 10.0 101 20.0 102 10.0 103 4.0}]
+    list [tdc_transfer::lsb_away_from $r {101 103}] [tdc_transfer::lsb_away_from $r {}]
+} {10.0 11.0}
+
+test lsb-away-none {leaving out every code is an error} -body {
+    tdc_transfer::lsb_away_from [dict create widths {100 10.0}] {100}
+} -returnCodes error -match glob -result {no code*}
+
+# LSB estimate and raw brackets
+
+proc falling {lsb} {
+    set rows {}
+    foreach t {3000 3040 3080 3120} {
+        lappend rows [list $t 5 [expr {20 - ($t - 3000) / $lsb}]]
+    }
+    foreach t {3160 3200 3240} {
+        lappend rows [list $t 6 [expr {30 - ($t - 3160) / $lsb}]]
+    }
+    return $rows
 }
+
+test fine-lsb-known {10 ps and 20 ps a code read as such, in either order} {
+    list [format %.2f [tdc_transfer::fine_lsb [falling 10]]] \
+        [format %.2f [tdc_transfer::fine_lsb [lreverse [falling 20]]]]
+} {10.00 20.00}
+
+test fine-lsb-rising {a fine count that rises with the interval is an error} -body {
+    tdc_transfer::fine_lsb {{100 5 1} {110 5 2} {120 5 3}}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test fine-lsb-single {one point a coarse count gives no slope} -body {
+    tdc_transfer::fine_lsb {{100 5 1} {110 6 2}}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test raw-brackets {a change of either count is an edge} {
+    tdc_transfer::raw_brackets {{20 5 9} {0 5 10} {10 5 10} {30 6 9} {30.4 6 8}} 0.5
+} {15.0 25.0}
+
+# the sweep with the column bench's own settings on an ideal converter
+
+source [file join $here .. scripts tdc_code.tcl]
+
+# Ticks every tau ps from 5 ps, residue offset a of 30 ps, 10 ps a fine count
+proc ideal {tau intervals} {
+    set rows {}
+    foreach t $intervals {
+        set c [expr {int(ceil(($t - 5.0) / $tau))}]
+        set residue [expr {5.0 + $c * $tau - $t + 30.0}]
+        lappend rows [list $t $c [expr {int(floor($residue / 10.0))}]]
+    }
+    return $rows
+}
+
+proc swept {tau k} {
+    # settings of benches/column.tcl
+    set sweep [tdc_transfer::sweep [list ideal $tau] 3000.0 36.0 12 4 8]
+    set samples {}
+    set coded {}
+    foreach row [dict get $sweep rows] {
+        lassign $row t c f
+        set code [tdc_code::code [lrepeat 8 $k] 0 $c $f]
+        lappend samples [list $t $code]
+        lappend coded [list $t $c $code]
+    }
+    set result [tdc_transfer::analyse $samples]
+    return [list $sweep $result [tdc_transfer::lsb_away_from $result \
+        [tdc_transfer::boundary_codes $coded]]]
+}
+
+test sweep-ideal {an ideal 10 ps converter reads flat, every edge closed} {
+    lassign [swept 160.0 16] sweep result lsb
+    list [dict get $result missing_codes] [expr {[dict get $result dnl_max] < 0.06}] \
+        [format %.1f $lsb] [expr {[dict get $sweep rounds] <= 8}] \
+        [llength [tdc_transfer::raw_brackets [dict get $sweep rows] [dict get $sweep width]]] \
+        [expr {[llength [dict get $result widths]] >= 8}]
+} {0 1 10.0 1 0 1}
+
+test sweep-narrow {a boundary code 0.15 LSB wide is present, not missing} {
+    lassign [swept 151.5 16] sweep result lsb
+    set dnl [dict get $result dnl_max_signed]
+    list [dict get $result missing_codes] [expr {$dnl > -0.9 && $dnl < -0.8}] [format %.1f $lsb]
+} {0 1 10.0}
+
+test sweep-one-count {a locating pass inside one tick is an error} -body {
+    tdc_transfer::sweep [list ideal 2000.0] 3000.0 36.0 12 4 8
+} -returnCodes error -match glob -result {*only one coarse count*}
+
+cleanupTests

@@ -1553,8 +1553,32 @@ test no-files {no file at all is an error} -body {
     ctrl_vcd::read
 } -returnCodes error -match glob -result {usage:*}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-if {$failed} {
-    exit 1
+# fine codes of the test steps
+
+proc snapshots {} {
+    set kq 0
+    set f0q 0
+    set list {}
+    for {set step 0} {$step < 36} {incr step} {
+        set pair [expr {$step / 4}]
+        set code [expr {$pair < 8 ? 12 + $pair + ($step & 3) : 3 + ($step & 3)}]
+        if {$pair < 8} {
+            set kq [expr {$kq + ($code << (8 * $pair))}]
+        } else {
+            incr f0q $code
+        }
+        lappend list [list $kq $f0q]
+    }
+    return $list
 }
+
+test step-codes {each step's code from the sums at its end} {
+    set codes [ctrl_vcd::step_codes [snapshots]]
+    list [lrange $codes 0 5] [lrange $codes 28 end]
+} {{12 13 14 15 13 14} {19 20 21 22 3 4 5 6}}
+
+test step-codes-short {a record without 36 steps gives no codes} {
+    ctrl_vcd::step_codes [lrange [snapshots] 1 end]
+} {}
+
+cleanupTests

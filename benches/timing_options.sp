@@ -1,0 +1,2 @@
+* solver settings of every timing bench
+.option bypass=1
