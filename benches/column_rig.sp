@@ -1,5 +1,5 @@
-* Column rig: tdc_column driven by the co-simulated controller. The deck supplies VDD, VSS, CLK,
-* RST_N, MODE, the SPAD sources on START and STOP, and .param slot.
+* Column rig: tdc_column driven by the co-simulated controller. The deck supplies VDD, VSS, MODE,
+* the SPAD sources start_src and stop_src, and .param slot.
 .include $ROOT/spice/tdc_ring.sp
 .include $ROOT/spice/tdc_counter.sp
 .include $ROOT/spice/tdc_ta.sp
@@ -7,7 +7,7 @@
 .include $ROOT/spice/tdc_column.sp
 .include $ROOT/benches/ctrl_harness.sp
 
-xctrl VDD VSS CLK RST_N MODE ARM FRST TM TM_SEL2 TM_SEL1 TM_SEL0 TM_SAME TM_DITHER1 TM_DITHER0 WIN DONE
+xctrl VDD VSS RST_N MODE ARM FRST TM TM_SEL2 TM_SEL1 TM_SEL0 TM_SAME TM_DITHER1 TM_DITHER0 WIN DONE
 + PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 CNT4 CNT3 CNT2 CNT1 CNT0 SMP7 SMP6 SMP5 SMP4 SMP3 SMP2 SMP1 SMP0
 + VT23 VT22 VT21 VT20 VT19 VT18 VT17 VT16 VT15 VT14 VT13 VT12 VT11 VT10 VT9 VT8 VT7 VT6 VT5 VT4 VT3
 + VT2 VT1 VT0 tdc_ctrl_cosim slot={slot}
@@ -17,9 +17,6 @@ xcol VDD VSS START STOP ARM FRST TM TM_SEL0 TM_SEL1 TM_SEL2 TM_SAME TM_DITHER0 T
 + VT0 VT1 VT2 VT3 VT4 VT5 VT6 VT7 VT8 VT9 VT10 VT11 VT12 VT13 VT14 VT15 VT16 VT17 VT18 VT19 VT20 VT21
 + VT22 VT23 DONE tdc_column
 
-* Bench clock, 100 MHz, rising through VDD/2 at 5 ns + k*10 ns. A sine has no corners, so the
-* solver is not sent back to picosecond steps at every clock edge.
-vclk CLK 0 sin({vdd/2} {vdd/2} 100meg 5n)
 vrst RST_N 0 pwl(0 0 22n 0 22.1n {vdd})
 
 * SPAD front end: source impedance and pad load ahead of each input buffer

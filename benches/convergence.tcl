@@ -3,13 +3,14 @@
 set root [pwd]
 source [file join $root scripts tdc_sim.tcl]
 
-# name, option lines, largest step of the column run
-set reference {reference ".option reltol=1e-5 trtol=1 bypass=0" 5p}
+# name, option lines, largest step of the column run and of ta_gain
+set reference {reference ".option reltol=1e-5 trtol=1 bypass=0" 5p 5p}
 set candidates {
-    {bypass ".option bypass=1" 2n}
-    {reltol4 ".option reltol=1e-4 bypass=0" 2n}
-    {reltol4_bypass ".option reltol=1e-4 bypass=1" 2n}
-    {trtol1 ".option trtol=1 bypass=0" 2n}
+    {bypass ".option trtol=1 bypass=1" 2n 5p}
+    {bypass_step ".option trtol=1 bypass=1" 2n 50p}
+    {reltol4_bypass ".option trtol=1 reltol=1e-4 bypass=1" 2n 50p}
+    {reltol4 ".option trtol=1 reltol=1e-4 bypass=0" 2n 50p}
+    {plain ".option trtol=1 bypass=0" 2n 50p}
 }
 set interval_ps 3101.0
 set limit_interval_ps 1.0
@@ -31,8 +32,8 @@ proc column_deck {name options tmax} {
         {v(xcol.ST1) v(xcol.SP1) v(xcol.ST2) v(xcol.SP2)} $measures [list $options $tmax]
 }
 
-# the ta_gain deck with its solver lines replaced
-proc ta_deck {name options} {
+# the ta_gain deck with its solver lines and largest step replaced
+proc ta_deck {name options tmax} {
     global dir root
     set handle [open [file join $root benches ta_gain.sp]]
     set text [read $handle]
@@ -42,6 +43,9 @@ proc ta_deck {name options} {
         error "ta_gain.sp does not include the timing options"
     }
     set text [string map [list $include $options {$ROOT} $root] $text]
+    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+$} $text "\\1$tmax" text]} {
+        error "ta_gain.sp has no .tran line with a largest step"
+    }
     set lines [split $text \n]
     set text [join [linsert $lines 1 ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
@@ -66,16 +70,19 @@ proc ta_run {name} {
     if {![regexp -line {^gain = (\S+)$} $text -> gain] || ![string is double -strict $gain]} {
         error "ta_$name printed no gain"
     }
-    return [expr {10.0 * $gain}]
+    if {![regexp -line {^cpu_s = (\S+)$} $text -> seconds]} {
+        error "ta_$name printed no CPU time"
+    }
+    return [list [expr {10.0 * $gain}] $seconds]
 }
 
 # every run at once, each in its own process
 set runs [list $reference {*}$candidates]
 set channels {}
 foreach run $runs {
-    lassign $run name options tmax
+    lassign $run name options tmax ta_tmax
     column_deck $name $options $tmax
-    ta_deck $name $options
+    ta_deck $name $options $ta_tmax
     set script [string map [list NAME $name ROOT $root] {
         source ROOT/scripts/tdc_sim.tcl
         set record [tdc_sim::run $::env(SIGNOFF_DIR) column_NAME]
@@ -101,19 +108,21 @@ foreach {name kind channel} $channels {
 }
 
 lassign [dict get $column reference] ref_in ref_out ref_crs ref_fine ref_points ref_seconds
-set ref_ta [dict get $ta reference]
+lassign [dict get $ta reference] ref_ta ref_ta_seconds
 puts [format "reference_input_ps = %.2f" [expr {1e12 * $ref_in}]]
 puts [format "reference_output_ps = %.2f" [expr {1e12 * $ref_out}]]
 puts [format "reference_code = %d" [expr {16 * $ref_crs - $ref_fine}]]
 puts [format "reference_ta10_ps = %.3f" $ref_ta]
 puts [format "reference_points = %d" $ref_points]
 puts [format "reference_cpu_s = %.1f" $ref_seconds]
+puts [format "reference_ta_cpu_s = %.1f" $ref_ta_seconds]
 foreach run $candidates {
     set name [lindex $run 0]
     lassign [dict get $column $name] in out crs fine points seconds
     set in_error [expr {1e12 * abs($in - $ref_in)}]
     set out_error [expr {1e12 * abs($out - $ref_out)}]
-    set ta_error [expr {abs([dict get $ta $name] - $ref_ta)}]
+    lassign [dict get $ta $name] ta_step ta_seconds
+    set ta_error [expr {abs($ta_step - $ref_ta)}]
     set same [expr {$crs == $ref_crs && $fine == $ref_fine}]
     puts [format "%s_input_error_ps = %.2f" $name $in_error]
     puts [format "%s_output_error_ps = %.2f" $name $out_error]
@@ -121,6 +130,7 @@ foreach run $candidates {
     puts [format "%s_ta10_error_ps = %.3f" $name $ta_error]
     puts [format "%s_points = %d" $name $points]
     puts [format "%s_cpu_s = %.1f" $name $seconds]
+    puts [format "%s_ta_cpu_s = %.1f" $name $ta_seconds]
     puts [format "%s_converged = %d" $name [expr {$in_error <= $limit_interval_ps
         && $out_error <= $limit_interval_ps && $same && $ta_error <= $limit_ta_ps}]]
 }

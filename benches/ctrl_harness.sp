@@ -1,7 +1,7 @@
 * Controller co-simulation harness: tdc_ctrl in Icarus through d_cosim, driving the column through kit buffers
 *
 * The bench instantiates it as xctrl and sets the slot length with the parameter slot, for example
-*   xctrl VDD VSS CLK RST_N MODE ARM FRST TM ... VT1 VT0 tdc_ctrl_cosim slot=15
+*   xctrl VDD VSS RST_N MODE ARM FRST TM ... VT1 VT0 tdc_ctrl_cosim slot=15
 * Inside, bit k of slot becomes a 0 or 1 V level and a bridge turns it into the SLOT input.
 * Include this file ahead of the bench's .control section, which sets the node lists below.
 * To record the controller, the bench's .control runs after its tran
@@ -10,14 +10,21 @@
 * which write both files into the run folder for scripts/ctrl_vcd.tcl. eprvcd takes at most 93
 * nodes, hence two files. The bridges assume VSS is ground.
 
-.subckt tdc_ctrl_cosim VDD VSS CLK RST_N MODE ARM FRST TM TM_SEL2 TM_SEL1 TM_SEL0 TM_SAME TM_DITHER1
+.subckt tdc_ctrl_cosim VDD VSS RST_N MODE ARM FRST TM TM_SEL2 TM_SEL1 TM_SEL0 TM_SAME TM_DITHER1
 + TM_DITHER0 WIN DONE PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 CNT4 CNT3 CNT2 CNT1 CNT0 SMP7 SMP6 SMP5 SMP4
 + SMP3 SMP2 SMP1 SMP0 VT23 VT22 VT21 VT20 VT19 VT18 VT17 VT16 VT15 VT14 VT13 VT12 VT11 VT10 VT9 VT8
 + VT7 VT6 VT5 VT4 VT3 VT2 VT1 VT0 slot=100
 
+* Bench clock, 100 MHz, rising at 5 ns + k*10 ns. Only the controller uses it, so it is made on
+* the digital side: its edges are exact, and the analog solver never has to find them. A sine
+* through a bridge was seen up to one time step late, which moved ARM with the solver options.
+.model ctrl_clock d_osc cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p
+aclock VSS d_clk ctrl_clock
+
 * column state and bench inputs
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ain_bench [CLK RST_N MODE] [d_clk d_rst_n d_mode] ctrl_in
+ain_bench [RST_N MODE] [d_rst_n d_mode] ctrl_in
 ain_state [DONE PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 CNT4 CNT3 CNT2 CNT1 CNT0 SMP7 SMP6 SMP5 SMP4 SMP3
 + SMP2 SMP1 SMP0 VT23 VT22 VT21 VT20 VT19 VT18 VT17 VT16 VT15 VT14 VT13 VT12 VT11 VT10 VT9 VT8 VT7
 + VT6 VT5 VT4 VT3 VT2 VT1 VT0] [d_done d_ph_7 d_ph_6 d_ph_5 d_ph_4 d_ph_3 d_ph_2 d_ph_1 d_ph_0
@@ -40,7 +47,7 @@ ain_slot [slot_level7 slot_level6 slot_level5 slot_level4 slot_level3 slot_level
 + slot_level0] [d_slot_7 d_slot_6 d_slot_5 d_slot_4 d_slot_3 d_slot_2 d_slot_1 d_slot_0] ctrl_level
 
 * controller, built with -DCOSIM: KQ leaves as KQ_HI and KQ_LO, in the same pin order
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_ctrl.vvp"]
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_ctrl.vvp"] delay=1n
 actrl [d_clk d_rst_n d_mode d_slot_7 d_slot_6 d_slot_5 d_slot_4 d_slot_3 d_slot_2 d_slot_1 d_slot_0
 + d_done d_ph_7 d_ph_6 d_ph_5 d_ph_4 d_ph_3 d_ph_2 d_ph_1 d_ph_0 d_cnt_4 d_cnt_3 d_cnt_2 d_cnt_1
 + d_cnt_0 d_smp_7 d_smp_6 d_smp_5 d_smp_4 d_smp_3 d_smp_2 d_smp_1 d_smp_0 d_vt_23 d_vt_22 d_vt_21
@@ -76,8 +83,15 @@ xbuf_tm_dither0 tm_dither0_drive VSS VSS VDD VDD TM_DITHER0 sky130_fd_sc_hd__buf
 xbuf_win win_drive VSS VSS VDD VDD WIN sky130_fd_sc_hd__buf_2
 .ends tdc_ctrl_cosim
 
-* digital nodes to record, for an instance named xctrl
+* ngspice lowers trtol to 1 in every deck that holds an XSPICE device, whatever .option says,
+* unless xtrtol is set. We pass on a trtol the deck names, so that a run with the controller gets
+* the options it asks for. A deck that names none keeps trtol 1.
 .control
+if $?trtol
+  set xtrtol = $trtol
+end
+
+* digital nodes to record, for an instance named xctrl
 set ctrl_vcd_codes = ( xctrl.d_done xctrl.d_arm xctrl.d_frst xctrl.d_tm xctrl.d_tm_sel_2
 + xctrl.d_tm_sel_1 xctrl.d_tm_sel_0 xctrl.d_tm_same xctrl.d_tm_dither_1 xctrl.d_tm_dither_0
 + xctrl.d_win xctrl.d_code_14 xctrl.d_code_13 xctrl.d_code_12 xctrl.d_code_11 xctrl.d_code_10

@@ -37,25 +37,28 @@ xld7 ph7 vss vss vdd vdd ldo7 sky130_fd_sc_hd__inv_1
 * Vernier inputs: nine conversions, SP2 - ST2 = 0 to 800 ps
 * Pulses last 8 ns with 3.5 ns low between them. A falling edge travels the lines more slowly
 * than a rising one at the slow cold corner, and a shorter low gap closes before the last stages.
-* one pulse source a conversion, in series
-vst0 st2_in st_chain0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
-vst1 st_chain0 st_chain1 pulse(0 {vdd} 13.5000n 50p 50p 7.9500n 1u)
-vst2 st_chain1 st_chain2 pulse(0 {vdd} 25.0000n 50p 50p 7.9500n 1u)
-vst3 st_chain2 st_chain3 pulse(0 {vdd} 36.5000n 50p 50p 7.9500n 1u)
-vst4 st_chain3 st_chain4 pulse(0 {vdd} 48.0000n 50p 50p 7.9500n 1u)
-vst5 st_chain4 st_chain5 pulse(0 {vdd} 59.5000n 50p 50p 7.9500n 1u)
-vst6 st_chain5 st_chain6 pulse(0 {vdd} 71.0000n 50p 50p 7.9500n 1u)
-vst7 st_chain6 st_chain7 pulse(0 {vdd} 82.5000n 50p 50p 7.9500n 1u)
-vst8 st_chain7 0 pulse(0 {vdd} 94.0000n 50p 50p 7.9500n 1u)
-vsp0 sp2_in sp_chain0 pulse(0 {vdd} 2.0000n 50p 50p 7.9500n 1u)
-vsp1 sp_chain0 sp_chain1 pulse(0 {vdd} 13.6000n 50p 50p 7.9500n 1u)
-vsp2 sp_chain1 sp_chain2 pulse(0 {vdd} 25.2000n 50p 50p 7.9500n 1u)
-vsp3 sp_chain2 sp_chain3 pulse(0 {vdd} 36.8000n 50p 50p 7.9500n 1u)
-vsp4 sp_chain3 sp_chain4 pulse(0 {vdd} 48.4000n 50p 50p 7.9500n 1u)
-vsp5 sp_chain4 sp_chain5 pulse(0 {vdd} 60.0000n 50p 50p 7.9500n 1u)
-vsp6 sp_chain5 sp_chain6 pulse(0 {vdd} 71.6000n 50p 50p 7.9500n 1u)
-vsp7 sp_chain6 sp_chain7 pulse(0 {vdd} 83.2000n 50p 50p 7.9500n 1u)
-vsp8 sp_chain7 0 pulse(0 {vdd} 94.8000n 50p 50p 7.9500n 1u)
+* One PWL source a line, with 100 ps edges: with 50 ps edges ngspice stopped with "timestep too
+* small" at the ST2 fall of the seventh conversion (79 ns).
+vst2 st2_in 0 pwl(0 0
++ 2.0000n 0 2.1000n {vdd} 10.0000n {vdd} 10.1000n 0
++ 13.5000n 0 13.6000n {vdd} 21.5000n {vdd} 21.6000n 0
++ 25.0000n 0 25.1000n {vdd} 33.0000n {vdd} 33.1000n 0
++ 36.5000n 0 36.6000n {vdd} 44.5000n {vdd} 44.6000n 0
++ 48.0000n 0 48.1000n {vdd} 56.0000n {vdd} 56.1000n 0
++ 59.5000n 0 59.6000n {vdd} 67.5000n {vdd} 67.6000n 0
++ 71.0000n 0 71.1000n {vdd} 79.0000n {vdd} 79.1000n 0
++ 82.5000n 0 82.6000n {vdd} 90.5000n {vdd} 90.6000n 0
++ 94.0000n 0 94.1000n {vdd} 102.0000n {vdd} 102.1000n 0)
+vsp2 sp2_in 0 pwl(0 0
++ 2.0000n 0 2.1000n {vdd} 10.0000n {vdd} 10.1000n 0
++ 13.6000n 0 13.7000n {vdd} 21.6000n {vdd} 21.7000n 0
++ 25.2000n 0 25.3000n {vdd} 33.2000n {vdd} 33.3000n 0
++ 36.8000n 0 36.9000n {vdd} 44.8000n {vdd} 44.9000n 0
++ 48.4000n 0 48.5000n {vdd} 56.4000n {vdd} 56.5000n 0
++ 60.0000n 0 60.1000n {vdd} 68.0000n {vdd} 68.1000n 0
++ 71.6000n 0 71.7000n {vdd} 79.6000n {vdd} 79.7000n 0
++ 83.2000n 0 83.3000n {vdd} 91.2000n {vdd} 91.3000n 0
++ 94.8000n 0 94.9000n {vdd} 102.8000n {vdd} 102.9000n 0)
 xbst2 st2_in vss vss vdd vdd st2 sky130_fd_sc_hd__buf_2
 xbsp2 sp2_in vss vss vdd vdd sp2 sky130_fd_sc_hd__buf_2
 xvern vdd vss st2 sp2
@@ -67,7 +70,7 @@ xvern vdd vss st2 sp2
 .include $ROOT/spice/tdc_vernier.sp
 
 * KLU is faster on a deck of this size. It would break .noise, which this bench does not run.
-.option klu
+.option klu method=gear
 
 .save v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(st2) v(sp2) v(done)

@@ -1,51 +1,31 @@
-ta_gain: time amplifier gain over residue, sequential conversions
+ta_gain: time amplifier gain over residue, each conversion after one at zero residue
 
 Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
-Vfrst frst_src 0 pwl(
-+ 0 {vdd} 11.5n {vdd} 11.55n 0 17.9n 0
-+ 17.95n {vdd} 19.5n {vdd} 19.55n 0 25.9n 0
-+ 25.95n {vdd} 27.5n {vdd} 27.55n 0 33.9n 0
-+ 33.95n {vdd} 35.5n {vdd} 35.55n 0 41.9n 0
-+ 41.95n {vdd} 43.5n {vdd} 43.55n 0 49.9n 0
-+ 49.95n {vdd} 51.5n {vdd} 51.55n 0 57.9n 0
-+ 57.95n {vdd} 59.5n {vdd} 59.55n 0 65.9n 0
-+ 65.95n {vdd} 67.5n {vdd} 67.55n 0 73.9n 0
-+ 73.95n {vdd} 75.5n {vdd} 75.55n 0 81.9n 0
-+ 81.95n {vdd} 83.5n {vdd} 83.55n 0 89.9n 0
-+ 89.95n {vdd} 91.5n {vdd} 91.55n 0 97.9n 0
-+ 97.95n {vdd} 99.5n {vdd} 99.55n 0 107.9n 0
-+ 107.95n {vdd})
+* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
+* residue later. Odd slots convert 10 to 500 ps, and each follows a slot at zero residue.
+Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
 Varm arm_src 0 pwl(0 0 1n 0 1.05n {vdd})
-Vst1 st1_src 0 pwl(
-+ 0 0 12.5n 0 12.55n {vdd} 15.6n {vdd}
-+ 15.65n 0 20.5n 0 20.55n {vdd} 23.6n {vdd}
-+ 23.65n 0 28.5n 0 28.55n {vdd} 31.6n {vdd}
-+ 31.65n 0 36.5n 0 36.55n {vdd} 39.6n {vdd}
-+ 39.65n 0 44.5n 0 44.55n {vdd} 47.6n {vdd}
-+ 47.65n 0 52.5n 0 52.55n {vdd} 55.6n {vdd}
-+ 55.65n 0 60.5n 0 60.55n {vdd} 63.6n {vdd}
-+ 63.65n 0 68.5n 0 68.55n {vdd} 71.6n {vdd}
-+ 71.65n 0 76.5n 0 76.55n {vdd} 79.6n {vdd}
-+ 79.65n 0 84.5n 0 84.55n {vdd} 87.6n {vdd}
-+ 87.65n 0 92.5n 0 92.55n {vdd} 95.6n {vdd}
-+ 95.65n 0 100.5n 0 100.55n {vdd} 103.6n {vdd}
-+ 103.65n 0)
+Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
 Vsp1 sp1_src 0 pwl(
-+ 0 0 12.5n 0 12.55n {vdd} 15.8n {vdd}
-+ 15.85n 0 20.51n 0 20.56n {vdd} 23.8n {vdd}
-+ 23.85n 0 28.52n 0 28.57n {vdd} 31.8n {vdd}
-+ 31.85n 0 36.54n 0 36.59n {vdd} 39.8n {vdd}
-+ 39.85n 0 44.58n 0 44.63n {vdd} 47.8n {vdd}
-+ 47.85n 0 52.62n 0 52.67n {vdd} 55.8n {vdd}
-+ 55.85n 0 60.66n 0 60.71n {vdd} 63.8n {vdd}
-+ 63.85n 0 68.7n 0 68.75n {vdd} 71.8n {vdd}
-+ 71.85n 0 76.75n 0 76.8n {vdd} 79.8n {vdd}
-+ 79.85n 0 84.8n 0 84.85n {vdd} 87.8n {vdd}
-+ 87.85n 0 92.9n 0 92.95n {vdd} 95.8n {vdd}
-+ 95.85n 0 101n 0 101.05n {vdd} 103.8n {vdd}
-+ 103.85n 0)
++ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
++ 20.510n 0 20.560n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
++ 36.520n 0 36.570n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
++ 52.540n 0 52.590n {vdd} 55.800n {vdd} 55.850n 0 60.500n 0 60.550n {vdd} 63.800n {vdd} 63.850n 0
++ 68.580n 0 68.630n {vdd} 71.800n {vdd} 71.850n 0 76.500n 0 76.550n {vdd} 79.800n {vdd} 79.850n 0
++ 84.620n 0 84.670n {vdd} 87.800n {vdd} 87.850n 0 92.500n 0 92.550n {vdd} 95.800n {vdd} 95.850n 0
++ 100.660n 0 100.710n {vdd} 103.800n {vdd} 103.850n 0
++ 108.500n 0 108.550n {vdd} 111.800n {vdd} 111.850n 0
++ 116.700n 0 116.750n {vdd} 119.800n {vdd} 119.850n 0
++ 124.500n 0 124.550n {vdd} 127.800n {vdd} 127.850n 0
++ 132.750n 0 132.800n {vdd} 135.800n {vdd} 135.850n 0
++ 140.500n 0 140.550n {vdd} 143.800n {vdd} 143.850n 0
++ 148.800n 0 148.850n {vdd} 151.800n {vdd} 151.850n 0
++ 156.500n 0 156.550n {vdd} 159.800n {vdd} 159.850n 0
++ 164.900n 0 164.950n {vdd} 167.800n {vdd} 167.850n 0
++ 172.500n 0 172.550n {vdd} 175.800n {vdd} 175.850n 0
++ 181.000n 0 181.050n {vdd} 183.800n {vdd} 183.850n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -63,94 +43,106 @@ xbp2 sp1_b 0 0 vdd vdd sp1 sky130_fd_sc_hd__buf_2
 xbias vdd 0 vbp vbpc vbn vped tdc_bias
 xta vdd 0 frst arm vbp vbpc vbn vped st1 sp1 st2 sp2 tdc_ta
 
-* stand-in for the first Vernier stage
-xlst st2 0 0 vdd vdd st2_load sky130_fd_sc_hd__buf_2
-xlsp sp2 0 0 vdd vdd sp2_load sky130_fd_sc_hd__buf_2
+* first two Vernier stages and the first arbiter as the load
+xvs1 vdd 0 st2 sp2 slow1 fast1 slowb1 tdc_vernier_stage
+xva1 vdd 0 fast1 slow1 slowb1 vt1 vtb1 tdc_arbiter
+xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 
 .include $ROOT/spice/tdc_ta.sp
 .include $ROOT/benches/timing_options.sp
 
-.save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v1r) v(xta.v2) v(xta.open)
-.tran 1p 108n 0 5p
+.save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
+.tran 1p 192n 0 5p
 
 .control
 run
 meas tran supply_level find v(vdd) at=1n
-let vh = 0.5 * supply_level
-compose rps values 0 10 20 40 80 120 160 200 250 300 400 500
-let nconv = length(rps)
-let tout = vector(nconv)
-let nst2 = vector(nconv)
-let nsp2 = vector(nconv)
+let half = 0.5 * supply_level
+compose residues values 10 20 40 80 120 160 200 250 300 400 500
+let count = length(residues)
+let slots = 2 * count
+let tout = vector(slots)
+let st2_count = vector(slots)
+let sp2_count = vector(slots)
 
-* rising edges of ST2 and SP2 for the whole run, counted per slot below
-let npts = length(time)
-let hist2 = v(st2) gt vh
-let hisp = v(sp2) gt vh
-let rst2 = (hist2[1,npts-1] - hist2[0,npts-2]) gt 0.5
-let rsp2 = (hisp[1,npts-1] - hisp[0,npts-2]) gt 0.5
-let tpts = time[1,npts-1]
+* rising edges of ST2 and SP2 over the run, counted per slot below
+let points = length(time)
+let st2_high = v(st2) gt half
+let sp2_high = v(sp2) gt half
+let st2_rise = (st2_high[1,points-1] - st2_high[0,points-2]) gt 0.5
+let sp2_rise = (sp2_high[1,points-1] - sp2_high[0,points-2]) gt 0.5
+let times = time[1,points-1]
 
 let j = 0
-while j < nconv
+while j < slots
   let t0 = 10n + j * 8n
-  let t1 = t0 + 8n + 2n * (j gt 10)
-  meas tran tst2 when v(st2)=$&vh rise=1 from=$&t0 to=$&t1
-  meas tran tsp2 when v(sp2)=$&vh rise=1 from=$&t0 to=$&t1
+  let t1 = t0 + 8n + 4n * (j eq (slots - 1))
+  meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
   let tout[j] = tsp2 - tst2
-  let inslot = (tpts ge t0) and (tpts lt t1)
-  let nst2[j] = mean(rst2 * inslot) * length(tpts)
-  let nsp2[j] = mean(rsp2 * inslot) * length(tpts)
+  let inslot = (times ge t0) and (times lt t1)
+  let st2_count[j] = mean(st2_rise * inslot) * length(times)
+  let sp2_count[j] = mean(sp2_rise * inslot) * length(times)
   let j = j + 1
 end
 
-* gain of each residue against the zero-residue conversion
+* gain of each residue against the zero-residue conversion just before it
 let sx = 0
 let sy = 0
 let sxx = 0
 let sxy = 0
-let k = 1
-while k < 9
-  let g = (tout[k] - tout[0]) / (rps[k] * 1e-12)
-  echo "gain = $&g"
-  let x = rps[k] * 1e-12
-  let sx = sx + x
-  let sy = sy + tout[k]
-  let sxx = sxx + x * x
-  let sxy = sxy + x * tout[k]
-  let k = k + 1
-end
-while k < nconv
-  let g = (tout[k] - tout[0]) / (rps[k] * 1e-12)
-  echo "gain_wide = $&g"
+let k = 0
+while k < count
+  let step = tout[2 * k + 1] - tout[2 * k]
+  let g = step / (residues[k] * 1e-12)
+  if k < 8
+    echo "gain = $&g"
+    let x = residues[k] * 1e-12
+    let sx = sx + x
+    let sy = sy + step
+    let sxx = sxx + x * x
+    let sxy = sxy + x * step
+  else
+    echo "gain_wide = $&g"
+  end
   let k = k + 1
 end
 let fit = (8 * sxy - sx * sy) / (8 * sxx - sx * sx)
 echo "gain_fit = $&fit"
-* ST2 to SP2 at zero residue: the offset that sets the fine code of the shortest residue
-let tout0_ps = tout[0] * 1e12
-echo "tout0_ps = $&tout0_ps"
 
-let emax = 0
-let fmax = 0
-let j = 0
-while j < nconv
-  if nst2[j] > emax
-    let emax = nst2[j]
+* ST2 to SP2 at zero residue, and its drift over the run
+let zero_first = tout[0] * 1e12
+let zero_low = tout[0]
+let zero_high = tout[0]
+let k = 1
+while k < count
+  if tout[2 * k] < zero_low
+    let zero_low = tout[2 * k]
   end
-  if nsp2[j] > fmax
-    let fmax = nsp2[j]
+  if tout[2 * k] > zero_high
+    let zero_high = tout[2 * k]
   end
-  let j = j + 1
+  let k = k + 1
 end
-echo "st2_edges = $&emax"
-echo "sp2_edges = $&fmax"
+let tout0_ps = zero_first
+let tout0_drift_ps = (zero_high - zero_low) * 1e12
+echo "tout0_ps = $&tout0_ps"
+echo "tout0_drift_ps = $&tout0_drift_ps"
+
+let st2_most = vecmax(st2_count)
+let sp2_most = vecmax(sp2_count)
+let st2_least = vecmin(st2_count)
+let sp2_least = vecmin(sp2_count)
+echo "st2_edges = $&st2_most"
+echo "sp2_edges = $&sp2_most"
+echo "st2_edges = $&st2_least"
+echo "sp2_edges = $&sp2_least"
 
 * ramp slopes in the 250 ps conversion, well inside UP and the C2 ramp
-let t0 = 10n + 8 * 8n
+let t0 = 10n + 15 * 8n
 let t1 = t0 + 8n
-meas tran tup when v(xta.up)=$&vh rise=1 from=$&t0 to=$&t1
-meas tran tdn when v(xta.dn)=$&vh rise=1 from=$&t0 to=$&t1
+meas tran tup when v(xta.up)=$&half rise=1 from=$&t0 to=$&t1
+meas tran tdn when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1
 let ta = tup + 50p
 let tb = tup + 200p
 meas tran v1a find v(xta.v1) at=$&ta
@@ -162,7 +154,6 @@ meas tran v2b find v(xta.v2) at=$&tb
 let ratio = ((v1b - v1a) / 150p) / ((v2b - v2a) / 600p)
 echo "slope_ratio = $&ratio"
 
-* CPU time of this ngspice process, user plus system
-shell python3 -c "import os;p=os.getppid();s=open('/proc/%d/stat'%p).read().split();p=int(s[3]) if s[1]=='(sh)' else p;s=open('/proc/%d/stat'%p).read().split();print();print('cpu_s',chr(61),'%.1f'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end
