@@ -9,8 +9,8 @@ set candidates {
     {bypass ".option trtol=1 bypass=1" 2n 5p}
     {bypass_step ".option trtol=1 bypass=1" 2n 50p}
     {reltol4_bypass ".option trtol=1 reltol=1e-4 bypass=1" 2n 50p}
-    {reltol4 ".option trtol=1 reltol=1e-4 bypass=0" 2n 50p}
     {plain ".option trtol=1 bypass=0" 2n 50p}
+    {trtol3_bypass ".option trtol=3 bypass=1" 2n 50p}
 }
 set interval_ps 3101.0
 set limit_interval_ps 1.0
@@ -27,7 +27,7 @@ proc column_deck {name options tmax} {
         "meas tran output trig v(xcol.ST2) val={vdd/2} rise=1 targ v(xcol.SP2) val={vdd/2} rise=1" \
         "echo \"input = \$&input\"" \
         "echo \"output = \$&output\""]
-    set end [expr {$start + 10.0 * $tdc_sim::slot}]
+    set end [expr {$start + 60.0}]
     tdc_sim::deck $dir column_$name 0 $end [list $start] [list $stop] \
         {v(xcol.ST1) v(xcol.SP1) v(xcol.ST2) v(xcol.SP2)} $measures [list $options $tmax]
 }

@@ -1,14 +1,4 @@
-* Controller co-simulation harness: tdc_ctrl in Icarus through d_cosim, driving the column through kit buffers
-*
-* The bench instantiates it as xctrl and sets the slot length with the parameter slot, for example
-*   xctrl VDD VSS RST_N MODE ARM FRST TM ... VT1 VT0 tdc_ctrl_cosim slot=15
-* Inside, bit k of slot becomes a 0 or 1 V level and a bridge turns it into the SLOT input.
-* Include this file ahead of the bench's .control section, which sets the node lists below.
-* To record the controller, the bench's .control runs after its tran
-*   eprvcd $ctrl_vcd_codes > ctrl_codes.vcd
-*   eprvcd $ctrl_vcd_tests > ctrl_tests.vcd
-* which write both files into the run folder for scripts/ctrl_vcd.tcl. eprvcd takes at most 93
-* nodes, hence two files. The bridges assume VSS is ground.
+* tdc_ctrl co-simulated in Icarus, driving the column through kit buffers
 
 .subckt tdc_ctrl_cosim VDD VSS RST_N MODE ARM FRST TM TM_SEL2 TM_SEL1 TM_SEL0 TM_SAME TM_DITHER1
 + TM_DITHER0 WIN DONE PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 CNT4 CNT3 CNT2 CNT1 CNT0 SMP7 SMP6 SMP5 SMP4
@@ -23,6 +13,7 @@
 aclock VSS d_clk ctrl_clock
 
 * column state and bench inputs
+* The bridges assume VSS is ground.
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 ain_bench [RST_N MODE] [d_rst_n d_mode] ctrl_in
 ain_state [DONE PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 CNT4 CNT3 CNT2 CNT1 CNT0 SMP7 SMP6 SMP5 SMP4 SMP3
@@ -92,6 +83,7 @@ if $?trtol
 end
 
 * digital nodes to record, for an instance named xctrl
+* eprvcd takes at most 93 nodes, hence two lists and two files.
 set ctrl_vcd_codes = ( xctrl.d_done xctrl.d_arm xctrl.d_frst xctrl.d_tm xctrl.d_tm_sel_2
 + xctrl.d_tm_sel_1 xctrl.d_tm_sel_0 xctrl.d_tm_same xctrl.d_tm_dither_1 xctrl.d_tm_dither_0
 + xctrl.d_win xctrl.d_code_14 xctrl.d_code_13 xctrl.d_code_12 xctrl.d_code_11 xctrl.d_code_10

@@ -4,4 +4,4 @@
 
 **Cause.** The tick reaches SP1 through about 1.1 ns of phase delay and selection logic, and the freeze adds 450 ps after SP1. That sum is longer than one ring period.
 
-**Fix.** Not made in that block. The freeze has to be taken from the tick latch with a short delay, so that the whole path from the tick to RUN falling stays below eight ticks at ff_1v98_m40, where a tick is about 95 ps.
+**Fix.** The new residue block sets a freeze latch straight from SP1, and RUN falls about 295 ps after SP1 at tt_1v80_27. From the selected tick to the freeze is then about 1.0 ns, six ticks, which the controller's count back from the sampled phase covers.

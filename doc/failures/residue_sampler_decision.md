@@ -1,0 +1,7 @@
+# The STOP samplers decide well after their clock
+
+**Seen in** normal conversions driven by PWL sources at tt_1v80_27 with the 13-transistor StrongARM samplers: a phase that rose 114 ps after STOPS was still read as high, and one that rose 179 ps after it was read as low.
+
+**Cause.** The latch regenerates slowly, and a phase that crosses its complement during the first part of the evaluation still decides it. The effective sampling instant is therefore about 150 ps after STOPS at typical, not at STOPS.
+
+**Fix.** None needed in the samplers, because the tick that the residue block selects and the phase that the controller decodes come from the same decision, so the coarse and fine counts stay consistent. The ST1 delay is set from the effective instant, so that the shortest residue stays positive, and the phase delay is kept longer than the samplers' slowest decision.
