@@ -78,10 +78,11 @@ proc part_testmode {dir} {
     set end [expr {$first + 10.0}]
 
     # ST1 to SP1 of every pair conversion, for the dither step
+    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set measures {}
     for {set k 1} {$k <= 36} {incr k} {
         lappend measures \
-            "meas tran residue$k trig v(xcol.ST1) val={vdd/2} rise=$k targ v(xcol.SP1) val={vdd/2} rise=$k" \
+            "meas tran residue$k trig v(xcol.ST1) val=$half rise=$k targ v(xcol.SP1) val=$half rise=$k" \
             "echo \"residue$k = \$&residue$k\""
     }
     tdc_sim::deck $dir testmode 1 $end {} {} {v(xcol.ST1) v(xcol.SP1)} $measures
@@ -224,6 +225,7 @@ for {set pair 0} {$pair < 9} {incr pair} {
     puts [format "step_codes_%s = %s" [expr {$pair < 8 ? $pair : "same"}] \
         [join [lrange $steps [expr {4 * $pair}] [expr {4 * $pair + 3}]] ,]]
 }
+puts [format "step_code_max = %d" [tcl::mathfunc::max {*}$steps]]
 set figures [tdc_figures::testmode $test 400.0]
 foreach step [dict get $figures steps] {
     puts [format "fine_span = %.2f" $step]

@@ -22,9 +22,10 @@ proc column_deck {name options tmax} {
     global dir interval_ps
     set start [expr {[tdc_sim::first_arm_ns 0] + 20.0}]
     set stop [expr {$start + $interval_ps / 1000.0}]
+    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set measures [list \
-        "meas tran input trig v(xcol.ST1) val={vdd/2} rise=1 targ v(xcol.SP1) val={vdd/2} rise=1" \
-        "meas tran output trig v(xcol.ST2) val={vdd/2} rise=1 targ v(xcol.SP2) val={vdd/2} rise=1" \
+        "meas tran input trig v(xcol.ST1) val=$half rise=1 targ v(xcol.SP1) val=$half rise=1" \
+        "meas tran output trig v(xcol.ST2) val=$half rise=1 targ v(xcol.SP2) val=$half rise=1" \
         "echo \"input = \$&input\"" \
         "echo \"output = \$&output\""]
     set end [expr {$start + 60.0}]
