@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode convergence core model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column convergence core model-sweep unit signoff test clean
 
 all: netlists rtl
 
@@ -26,10 +26,14 @@ include mk/ctrl.mk
 
 # Measurements at one corner: the column bench's test mode, or its test mode and sweep
 testmode: all
-	signoff sim $(CONFIG) column --corner $(CORNER) -D parts=testmode
+	signoff sim $(CONFIG) column --corner $(CORNER) -D column_corners=$(CORNER) -D parts=testmode
 
 transfer: all
-	signoff sim $(CONFIG) column --corner $(CORNER) -D "parts=testmode sweep"
+	signoff sim $(CONFIG) column --corner $(CORNER) -D column_corners=$(CORNER) -D "parts=testmode sweep"
+
+# all three parts of the column bench: test mode, sweep and span
+column: all
+	signoff sim $(CONFIG) column --corner $(CORNER) -D column_corners=$(CORNER)
 
 # solver settings of the timing benches against a tight reference, at typical and fast
 convergence: all

@@ -1,7 +1,7 @@
 # Whole column with the controller acting: test mode, a transfer sweep across
 # one coarse boundary, and intervals across the span.
 #
-#   tclsh benches/column.tcl PART ...      PART: testmode sweep span
+#   tclsh benches/column.tcl CORNERS PART ...      PART: testmode sweep span
 #
 # The parts run at the same time, each in a folder and process of its own. The
 # sweep and the span record raw coarse and fine counts, so the test mode's step
@@ -170,9 +170,15 @@ if {[lindex $argv 0] eq "--part"} {
     exit 0
 }
 
-set parts $argv
+# The corners to run come first, as one word with commas; "none" runs none.
+set corners [split [lindex $argv 0] ,]
+set parts [lrange $argv 1 end]
 if {[llength $parts] == 0 || [llength [lsearch -all -inline -not -regexp $parts {^(testmode|sweep|span)$}]]} {
-    error "usage: column.tcl PART ... (testmode, sweep, span)"
+    error "usage: column.tcl CORNERS PART ... (testmode, sweep, span)"
+}
+if {$::env(SIGNOFF_CORNER) ni $corners} {
+    puts stderr "the column runs at $::env(SIGNOFF_CORNER) are made by make testmode and make transfer, not in CI: at the converged solver settings one corner costs several CPU-hours"
+    exit 1
 }
 set top $::env(SIGNOFF_DIR)
 set started [clock milliseconds]

@@ -7,12 +7,13 @@ source [file join $root scripts tdc_sim.tcl]
 set reference {reference ".option reltol=1e-5 trtol=1 bypass=0" 5p 5p}
 set candidates {
     {bypass ".option trtol=1 bypass=1" 2n 5p}
-    {bypass_step ".option trtol=1 bypass=1" 2n 50p}
-    {reltol4_bypass ".option trtol=1 reltol=1e-4 bypass=1" 2n 50p}
     {plain ".option trtol=1 bypass=0" 2n 50p}
     {trtol3_bypass ".option trtol=3 bypass=1" 2n 50p}
+    {reltol4_bypass ".option trtol=1 reltol=1e-4 bypass=1" 2n 50p}
+    {reltol4 ".option trtol=1 reltol=1e-4 bypass=0" 2n 50p}
+    {reltol5 ".option trtol=1 reltol=1e-5 bypass=0" 2n 50p}
 }
-set interval_ps 3101.0
+set interval_ps 3011.0
 set limit_interval_ps 1.0
 set limit_ta_ps 0.2
 
@@ -28,7 +29,7 @@ proc column_deck {name options tmax} {
         "meas tran output trig v(xcol.ST2) val=$half rise=1 targ v(xcol.SP2) val=$half rise=1" \
         "echo \"input = \$&input\"" \
         "echo \"output = \$&output\""]
-    set end [expr {$start + 60.0}]
+    set end [expr {$start + 80.0}]
     tdc_sim::deck $dir column_$name 0 $end [list $start] [list $stop] \
         {v(xcol.ST1) v(xcol.SP1) v(xcol.ST2) v(xcol.SP2)} $measures [list $options $tmax]
 }
@@ -89,6 +90,9 @@ foreach run $runs {
         set record [tdc_sim::run $::env(SIGNOFF_DIR) column_NAME]
         set values [tdc_sim::echoed [dict get $record log]]
         set conversion [lindex [dict get $record conversions] 0]
+        if {$conversion eq ""} {
+            error "column_NAME: no conversion was captured within the run"
+        }
         puts [list [dict get $values input] [dict get $values output] \
             [dict get $conversion crs] [dict get $conversion fine] \
             [dict get $record points] [dict get $record seconds]]

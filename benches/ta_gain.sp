@@ -52,7 +52,7 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 192n 0 5p
+.tran 1p 192n 0 50p
 
 .control
 run

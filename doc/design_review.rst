@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was raised later. Each
-finding below names the failing case, its severity, what the design does about it, and the run or
-test that covers it. A run that has not been made yet, or a part that is not built yet, is named as
-such; its row stands in ``signoff/pending``.
+The plan was reviewed before any design work, a second set of cases was raised later, and the
+first circuits and the revised plan were reviewed once more. Each finding below names the failing
+case, its severity, what the design does about it, and the run or test that covers it. A run that
+has not been made yet, or a part that is not built yet, is named as such; its row stands in
+``signoff/pending``. The whole-column benches named ``testmode``, ``transfer`` and ``span`` in the
+first table are now the three parts of the ``column`` bench.
 
 Plan review
 -----------
@@ -109,3 +111,186 @@ Second review
        idle low; outputs pass only after OPEN.
      - ``ta_gain`` under the 30-sample mismatch run prints ``tout0_ps`` (the ST2-to-SP2 offset at
        zero residue).
+
+Review of the first circuits and the revised plan
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - What the design does
+     - Test or run
+   * - R0
+     - Test mode read step counts of 0 and F0 = 0, and normal fine codes crowded into 18 to 24.
+     - high
+     - The test-mode tick path copied the injection path without its load and came out 219 ps short, so every test residue was negative. The residue block is new: the test tick passes copies of the phase select and of the STOP latch, and normal residues start near 30 ps.
+     - PWL-driven pair, same-phase and normal conversions at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40 (pair minus same-phase residue within 2.4 ps of the tick spacing); ``column`` prints each step's fine code, ``f0_code``, ``f0_plus_k_max`` and ``step_code_max`` (run by ``make column``, not in CI).
+   * - R1
+     - FRST dumps C1 and C1R into VPED, so VPED carries the last residue into the next conversion.
+     - high
+     - Not fixed yet. A two-phase reset (ground, then VPED) made the charge independent of the residue in a trial, but VPED still recovers with about 45 ns.
+     - ``ta_gain`` follows every residue with a zero-residue conversion and prints ``tout0_drift_ps`` (row ``ta_zero_drift``, open).
+   * - R2
+     - The comparator is a folded cascode, not complementary pairs summed into a common-source stage.
+     - high
+     - Not fixed yet. Trials with complementary lvt pairs and mirror loads missed the delay spread by far; see the failure note on mirror summing.
+     - ``comparator`` bench, row ``comparator_spread`` (open).
+   * - R3
+     - At ss_1v62_m40 the first conversion gave two ST2 and two SP2 edges.
+     - high
+     - Not fixed yet.
+     - ``comparator`` starts from disabled with one input at 0 V (rows ``comparator_false_edges`` and ``comparator_enable``, open); ``ta_gain`` counts edges (rows ``ta_edges_st2``, ``ta_edges_sp2``).
+   * - R4
+     - Trd is gate delay, 330 ps at ss_1v62_m40.
+     - medium
+     - Not fixed yet (a bias-tracked stage was tried and still gave 158 to 183 ps at the ss corners).
+     - ``ta_gain`` at every corner.
+   * - R5
+     - The switches leave 0.25 V on the cascode at ss_1v62_m40, and the gain compresses with residue.
+     - medium
+     - Not fixed yet.
+     - ``ta_gain`` at every corner (gain at 10 and 250 ps).
+   * - R6
+     - UP's width depends on the residue, so the 10 ps gain reads high.
+     - medium
+     - Not fixed yet.
+     - ``ta_gain`` at every corner.
+   * - R7
+     - The comparator's inputs are 0.15 um2 and its bench held INN from an ideal source.
+     - medium
+     - The bench now holds INN on 200 fF of MIM capacitance left floating before the ramp, and prints the kick. The cell is not changed yet.
+     - ``comparator`` (``cmp_kick_mv``, ``cmp_delay_spread_ps``).
+   * - R8
+     - ring_vernier stopped with 'timestep too small' at three corners.
+     - medium
+     - One PWL source a line with 100 ps edges and Gear integration.
+     - ``ring_vernier`` at every corner, rows ``fine_per_coarse`` and ``counter`` (met).
+   * - R9
+     - No net carried a wire capacitance.
+     - medium
+     - Estimated wire loads on every net of the Vernier stage, arbiter, clock-input load and residue block, and 2 fF on every ring phase. The phase detector, core, comparator, bias, ring stage and flip-flop have none yet.
+     - Netlists; pending row ``wire_loads``.
+   * - R10
+     - One 4 uA diode holds VBP, and the start-up leaker sits in a bad model bin at ss.
+     - medium
+     - Not fixed yet.
+     - ``bias_startup`` (rows ``bias_startup``, ``bias_current``).
+   * - R11
+     - Devices carried no sizing reasons.
+     - low
+     - The residue block, Vernier stage, arbiter and clock-input load give each group its reason. The other cells do not yet.
+     - Schematics; pending row ``sizing_reasons``.
+   * - R12
+     - Comparator inputs on C2 and C1 sit in different states between ST2 and SP2.
+     - medium
+     - Not fixed yet.
+     - ``ta_gain`` at 10 and 250 ps.
+   * - R13
+     - The same-phase residue must sit near a.
+     - high
+     - The test tick passes copies of the phase select and the STOP latch; the same-phase residue is 31 ps at tt_1v80_27.
+     - ``column`` prints ``f0_code`` (row ``f0_floor``) and ``f0_plus_k_max`` (row ``f0_plus_k``).
+   * - R14
+     - The dither step must be a quarter LSB within 5%, and sweep resolution must reach LSB/20.
+     - medium
+     - The dither is the channel of one or two switched nfets on the STOP line: 2.5 ps a step at tt_1v80_27. The sweep bisects to 0.5 ps or LSB/20, whichever is finer.
+     - ``column`` prints ``dither_lsb`` (row ``dither_step``); ``tests/transfer.test`` (sweep cases).
+   * - V1
+     - The sweep stopped after three rounds with 3.4 ps brackets open.
+     - high
+     - The sweep bisects until no bracket is open and fails after eight rounds.
+     - ``tests/transfer.test`` cases ``sweep-ideal`` and ``sweep-narrow`` with the bench's own settings; row ``sweep_brackets``.
+   * - V2
+     - Printed checks had no rows.
+     - medium
+     - Rows for the arithmetic against the controller, open brackets, the early-STOP hit, the weights read back and the largest step code. A Vernier monotonicity row is not written yet.
+     - ``column`` rows ``code_arithmetic``, ``sweep_brackets``, ``early_stop_hit``, ``weights_record``, ``step_code_max``.
+   * - V3
+     - The sweep spanned 300 ps, less than a tick at ss_1v62_m40.
+     - medium
+     - A locating pass of 12 points over 396 ps finds the first coarse rise and the LSB, then the sweep covers four codes either side. One coarse count is an error.
+     - ``tests/transfer.test`` ``sweep-one-count``; row ``sweep_boundary``.
+   * - V4
+     - The sweep LSB counted the boundary code.
+     - medium
+     - The sweep LSB leaves out the codes either side of the coarse rise.
+     - ``tests/transfer.test`` ``lsb-away``, ``boundary-codes``.
+   * - V5
+     - Pending rows named a patience the configuration does not set.
+     - low
+     - The pending list was rewritten.
+     - ``signoff/pending``.
+   * - V6
+     - mk/ctrl.mk judged two locked rows itself.
+     - medium
+     - The controller's Icarus bench is the ``logic`` command bench.
+     - Rows ``logic_bench``, ``logic_reset`` (met).
+   * - V7
+     - A bias that never starts passed bias_startup.
+     - medium
+     - The settled current has a row.
+     - Row ``bias_current``.
+   * - V8
+     - ta_gain loaded ST2 and SP2 with buffers.
+     - low
+     - Two Vernier stages and an arbiter load them.
+     - ``ta_gain``.
+   * - V9
+     - A failing test file hid its other passes.
+     - low
+     - Test files no longer exit 1; ``tests/run.tcl`` counts and lists misses.
+     - ``make unit``.
+   * - V10
+     - tests/vcd.test held a record from an uncommitted stand-in.
+     - low
+     - Short hand-written records.
+     - ``tests/vcd.test``.
+   * - V11
+     - Docs named rows and runs that do not exist.
+     - low
+     - The docs were rewritten with the column bench.
+     - README, this file, ``doc/simulation.rst``.
+   * - V12
+     - ta_gain called python3.
+     - low
+     - CPU time comes from ``scripts/cpu_seconds.tcl``.
+     - ``ta_gain``.
+   * - V13
+     - The slot schedule stood in three places.
+     - low
+     - It stands in the RTL and once in ``scripts/tdc_sim.tcl``.
+     - ``column``.
+   * - V14
+     - Files opened with usage summaries and short names.
+     - low
+     - Rewritten.
+     - Files.
+   * - DR12
+     - The cost budgets were set at tolerances the convergence run rejects.
+     - high
+     - One column bench with the test mode once a corner; the convergence run comes first. At the converged settings a corner still costs several CPU-hours, so CI cannot run the column bench.
+     - ``make convergence``; ``doc/simulation.rst``; pending row ``ci_cost``.
+   * - DR13
+     - The window at ff_1v98_m40 cost five times the points of other corners.
+     - medium
+     - The arbiter's slow model bin is gone with the new arbiter.
+     - 30 ns window runs at tt_1v80_27 and ff_1v98_m40 (``doc/simulation.rst``).
+   * - DR14
+     - The same-phase residue came out at minus the injection delay.
+     - high
+     - As R13.
+     - As R13.
+   * - DR15
+     - Comparator input states differ on C2 and C1.
+     - medium
+     - As R12.
+     - As R12.
+   * - DR16
+     - Bisection to 0.5 ps is coarse at ff, and a dither step off by 10% costs DNL.
+     - medium
+     - As R14.
+     - As R14.
