@@ -1,10 +1,10 @@
-ta_gain: time amplifier gain over residue, each conversion after one at zero residue
+ta_gain: time amplifier gain over residues of 10 to 250 ps, each conversion after one at zero residue
 
 Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
 * Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
-* residue later. Odd slots convert 10 to 500 ps, and each follows a slot at zero residue.
+* residue later. Odd slots convert 10 to 250 ps, and each follows a slot at zero residue.
 Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
 Varm arm_src 0 pwl(0 0 1n 0 1.05n {vdd})
 Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
@@ -19,13 +19,7 @@ Vsp1 sp1_src 0 pwl(
 + 108.500n 0 108.550n {vdd} 111.800n {vdd} 111.850n 0
 + 116.700n 0 116.750n {vdd} 119.800n {vdd} 119.850n 0
 + 124.500n 0 124.550n {vdd} 127.800n {vdd} 127.850n 0
-+ 132.750n 0 132.800n {vdd} 135.800n {vdd} 135.850n 0
-+ 140.500n 0 140.550n {vdd} 143.800n {vdd} 143.850n 0
-+ 148.800n 0 148.850n {vdd} 151.800n {vdd} 151.850n 0
-+ 156.500n 0 156.550n {vdd} 159.800n {vdd} 159.850n 0
-+ 164.900n 0 164.950n {vdd} 167.800n {vdd} 167.850n 0
-+ 172.500n 0 172.550n {vdd} 175.800n {vdd} 175.850n 0
-+ 181.000n 0 181.050n {vdd} 183.800n {vdd} 183.850n 0)
++ 132.750n 0 132.800n {vdd} 135.800n {vdd} 135.850n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -52,13 +46,13 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 192n 0 50p
+.tran 1p 144n 0 50p
 
 .control
 run
 meas tran supply_level find v(vdd) at=1n
 let half = 0.5 * supply_level
-compose residues values 10 20 40 80 120 160 200 250 300 400 500
+compose residues values 10 20 40 80 120 160 200 250
 let count = length(residues)
 let slots = 2 * count
 let tout = vector(slots)
@@ -95,19 +89,15 @@ let k = 0
 while k < count
   let step = tout[2 * k + 1] - tout[2 * k]
   let g = step / (residues[k] * 1e-12)
-  if k < 8
-    echo "gain = $&g"
-    let x = residues[k] * 1e-12
-    let sx = sx + x
-    let sy = sy + step
-    let sxx = sxx + x * x
-    let sxy = sxy + x * step
-  else
-    echo "gain_wide = $&g"
-  end
+  echo "gain = $&g"
+  let x = residues[k] * 1e-12
+  let sx = sx + x
+  let sy = sy + step
+  let sxx = sxx + x * x
+  let sxy = sxy + x * step
   let k = k + 1
 end
-let fit = (8 * sxy - sx * sy) / (8 * sxx - sx * sx)
+let fit = (count * sxy - sx * sy) / (count * sxx - sx * sx)
 echo "gain_fit = $&fit"
 
 * ST2 to SP2 at zero residue, and its drift over the run

@@ -75,3 +75,104 @@ model bin needs about three times the iterations at ff and -40 C. The arbiter wa
 13-transistor StrongARM latch. A 30 ns window on the whole column with trtol 1 then took 1,915
 points at ff_1v98_m40 (ring period 1.00 ns) against 1,296 at tt_1v80_27 (1.33 ns), about 1.1 times
 the points a ring period.
+
+Solver settings
+---------------
+
+Every timing bench takes its solver settings from ``benches/timing_options.sp``. They were chosen by
+``make convergence``, which compares candidate settings with a tight reference (reltol 1e-5, trtol
+1, bypass off, largest step 5 ps) on one whole-column conversion and on ``ta_gain``. The criteria
+are 1 ps on the amplifier's input interval (ST1 to SP1) and output interval (ST2 to SP2), the same
+code, and 0.2 ps on T_out(10 ps) - T_out(0) in ``ta_gain``, where 1 ps is 2.5% of gain.
+
+The run behind the tables is ``make convergence`` at tt_1v80_27 at 11:00 on 2026-12-20, with the
+column's first six candidates, and the two candidates with bypass off and reltol 1e-4 or 1e-5 run
+by hand from the decks it wrote. The conversion is a 3,011 ps interval after START. Its run ended
+60 ns after START, before the controller captured the code, so the code criterion was not checked
+in this run; the bench now runs 80 ns past START. The reference took 33,666 points for the
+conversion, and read 121.70 ps in and 513.93 ps out. Its ``ta_gain`` read a 10 ps gain of 4.164
+(T_out(10 ps) - T_out(0) = 41.64 ps) in 282 CPU seconds.
+
+.. list-table:: One whole-column conversion against the reference
+   :header-rows: 1
+
+   * - Settings (trtol 1 unless named)
+     - Input error, ps
+     - Output error, ps
+     - Points
+     - CPU s
+   * - bypass on
+     - -6.04
+     - -38.93
+     - 1,017
+     - 79
+   * - bypass off
+     - +5.93
+     - +12.81
+     - 990
+     - 94
+   * - trtol 3, bypass on
+     - +9.19
+     - +21.22
+     - 554
+     - 47
+   * - reltol 1e-4, bypass on
+     - -10.85
+     - -43.58
+     - 2,580
+     - 152
+   * - reltol 1e-4, bypass off
+     - +0.64
+     - +1.79
+     - 2,533
+     - 172
+   * - reltol 1e-5, bypass off
+     - -0.14
+     - -0.75
+     - 6,057
+     - 362
+
+.. list-table:: ta_gain's 10 ps step against the reference (largest step 50 ps unless named)
+   :header-rows: 1
+
+   * - Settings (trtol 1)
+     - Error, ps
+     - CPU s
+   * - bypass on, largest step 5 ps
+     - 2.24
+     - 157
+   * - bypass on
+     - 2.95
+     - 36
+   * - bypass off
+     - 2.98
+     - 63
+   * - trtol 3, bypass on
+     - 3.11
+     - 28
+   * - reltol 1e-4, bypass on
+     - 0.93
+     - 91
+   * - reltol 1e-4, bypass off
+     - 0.76
+     - 120
+   * - reltol 1e-5, bypass off
+     - 0.14
+     - 233
+
+Only reltol 1e-5 with bypass off meets both criteria, so ``timing_options.sp`` holds trtol 1,
+reltol 1e-5 and bypass off, and ``ta_gain`` runs with a largest step of 50 ps. Bypass is the
+largest error: it skips device evaluations whose terminals moved little, and the column's slow
+ramps and held nodes are exactly such devices. The convergence run at ff_1v98_m40 has not been made
+yet.
+
+Budgets
+-------
+
+At the converged settings a whole-column conversion takes about 6,000 time points and 360 CPU
+seconds against the plan's 10 s, and the column bench (a 400 ns window, 36 pair conversions, a
+sweep of about 80 conversions and the span) would cost several CPU-hours a corner. That is far
+past CI's budget of 200 CPU-minutes, so CI runs the column bench at no corner, and its rows stand
+in ``signoff/pending`` under ``ci_cost``. ``make column``, ``make testmode`` and ``make transfer``
+run it at one corner. The plan's fall-back, a sweep of three codes either side, would save about
+15% and was not enough to matter.

@@ -1,0 +1,95 @@
+ta_wide: time amplifier gain over residues of 300 to 500 ps, the slow corners' residue range
+
+Vdd vdd 0 {vdd}
+
+* edges through source resistance and kit buffers
+* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
+* residue later. Odd slots convert 300 to 500 ps, and each follows a slot at zero residue.
+Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
+Varm arm_src 0 pwl(0 0 1n 0 1.05n {vdd})
+Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
+Vsp1 sp1_src 0 pwl(
++ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
++ 20.800n 0 20.850n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
++ 36.900n 0 36.950n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
++ 53.000n 0 53.050n {vdd} 55.800n {vdd} 55.850n 0)
+
+Rfrst frst_src frst_r 200
+Rarm arm_src arm_r 200
+Rst1 st1_src st1_r 200
+Rsp1 sp1_src sp1_r 200
+xbf1 frst_r 0 0 vdd vdd frst_b sky130_fd_sc_hd__buf_2
+xbf2 frst_b 0 0 vdd vdd frst sky130_fd_sc_hd__buf_4
+xba1 arm_r 0 0 vdd vdd arm_b sky130_fd_sc_hd__buf_2
+xba2 arm_b 0 0 vdd vdd arm sky130_fd_sc_hd__buf_4
+xbs1 st1_r 0 0 vdd vdd st1_b sky130_fd_sc_hd__buf_2
+xbs2 st1_b 0 0 vdd vdd st1 sky130_fd_sc_hd__buf_2
+xbp1 sp1_r 0 0 vdd vdd sp1_b sky130_fd_sc_hd__buf_2
+xbp2 sp1_b 0 0 vdd vdd sp1 sky130_fd_sc_hd__buf_2
+
+xbias vdd 0 vbp vbpc vbn vped tdc_bias
+xta vdd 0 frst arm vbp vbpc vbn vped st1 sp1 st2 sp2 tdc_ta
+
+* first two Vernier stages and the first arbiter as the load
+xvs1 vdd 0 st2 sp2 slow1 fast1 slowb1 tdc_vernier_stage
+xva1 vdd 0 fast1 slow1 slowb1 vt1 vtb1 tdc_arbiter
+xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
+
+.include $ROOT/spice/tdc_ta.sp
+.include $ROOT/benches/timing_options.sp
+
+.save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
+.tran 1p 64n 0 50p
+
+.control
+run
+meas tran supply_level find v(vdd) at=1n
+let half = 0.5 * supply_level
+compose residues values 300 400 500
+let count = length(residues)
+let slots = 2 * count
+let tout = vector(slots)
+let st2_count = vector(slots)
+let sp2_count = vector(slots)
+
+* rising edges of ST2 and SP2 over the run, counted per slot below
+let points = length(time)
+let st2_high = v(st2) gt half
+let sp2_high = v(sp2) gt half
+let st2_rise = (st2_high[1,points-1] - st2_high[0,points-2]) gt 0.5
+let sp2_rise = (sp2_high[1,points-1] - sp2_high[0,points-2]) gt 0.5
+let times = time[1,points-1]
+
+let j = 0
+while j < slots
+  let t0 = 10n + j * 8n
+  let t1 = t0 + 8n + 4n * (j eq (slots - 1))
+  meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
+  let tout[j] = tsp2 - tst2
+  let inslot = (times ge t0) and (times lt t1)
+  let st2_count[j] = mean(st2_rise * inslot) * length(times)
+  let sp2_count[j] = mean(sp2_rise * inslot) * length(times)
+  let j = j + 1
+end
+
+* gain of each residue against the zero-residue conversion just before it
+let k = 0
+while k < count
+  let g = (tout[2 * k + 1] - tout[2 * k]) / (residues[k] * 1e-12)
+  echo "gain_wide = $&g"
+  let k = k + 1
+end
+
+let st2_most = vecmax(st2_count)
+let sp2_most = vecmax(sp2_count)
+let st2_least = vecmin(st2_count)
+let sp2_least = vecmin(sp2_count)
+echo "st2_edges = $&st2_most"
+echo "sp2_edges = $&sp2_most"
+echo "st2_edges = $&st2_least"
+echo "sp2_edges = $&sp2_least"
+
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
+.endc
+.end

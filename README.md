@@ -1,6 +1,6 @@
 # potter-tdc
 
-potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves 10 ps over a 40 ns span. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8 (about 160 ps at typical). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
+potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves 10 ps over a 40 ns span. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8 (about 166 ps at typical). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
 
 ```
  START ─┬─ tdc_ring (4 stages, 8 phases PH) ── tdc_counter (5-bit ripple) ── CNT, MSB
@@ -11,23 +11,13 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
  CLK, MODE ── tdc_ctrl (SystemVerilog): ARM, FRST, test-mode selects, WIN, wrap counter, code
 ```
 
+The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. ST1 takes the same path from the STOP line, so the residue is the time from STOP to that tick plus an offset a of about 30 ps. In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a + tau_k and the same-phase conversion measures a.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with fixed seeds, made by `signoff run` in CI on this machine: the runs of 2026-12-19 22:55 (first run, with longer limits) and of 2026-12-20 00:06 (the present configuration). Rows that are not met stand in `signoff/pending` with their figures.
+Every figure is from the schematic (no layout is drawn yet) with fixed seeds. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-| Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
-|---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps | 4.02 to 4.14, met | 4.03 to 4.19 at ff_1v98_m40 (4.19 at 10 ps); void at both ss corners | 3.84 to 4.16 | ta_gain, 22:55 and 00:06 |
-| Gain spread, 30 mismatch samples | 1.86% | | 1% | ta_gain, 22:55 |
-| C1 over C2 ramp slope | 3.93 | 3.76 at ss_1v62_125, 3.95 elsewhere | 3.84 to 4.16 (own row) | ta_gain, 22:55 |
-| Comparator delay spread, 0.05 to 0.65 V | 2.4 ps | 1.8 ps ff, 11.9 ps ss_1v62_125, 17.9 ps ss_1v62_m40 | 10 ps (own row) | comparator, 22:55 |
-| Average supply current, 1 MS/s, 20 ns | 183 uA, column and the controller's output buffers | | 300 uA | supply, 22:55 |
-| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | bias_startup, CI run of 00:31 |
-| Fine codes per coarse step, test mode | not measured: time-out | | 12 to 20 | testmode |
-| DNL, missing codes, test-mode LSB agreement | not measured: time-out | | 0.9 LSB, 0, 10% | transfer |
-| LSB and linearity over the span | not measured: time-out | | 9 to 11 ps, 3 LSB | span |
-
-One normal conversion through the controller at typical (a private run of the column rig, 2026-12-19 22:50): STOP is sampled, the residue offset a is about 26 ps, a 101 ps residue comes out of the amplifier as 460 ps and reads as fine code 11, and DONE follows STOP by 8.5 ns. The ring ticks inside the column are 140 to 187 ps apart (mean about 161 ps), and the uneven spacing is what the per-phase weights of test mode correct.
+RESULTS_TABLE
 
 ## Using it
 
@@ -38,7 +28,7 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
     make transfer CORNER=tt_1v80_27
     make test
 
-`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner. `make test` builds every netlist and the controller, runs the unit tests and the controller's self-check, then `signoff run` on each configuration in `signoff/`. `make core` and `make model-sweep` stop with a message until the drawn core and the model exist.
+`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference. `make test` builds every netlist and the controller, runs the unit tests, then `signoff run` on each configuration in `signoff/`. `make core` and `make model-sweep` stop with a message until the drawn core and the model exist.
 
 ## Layout of the repository
 
@@ -47,22 +37,12 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
 | `xschem/` | leaf cells as xschem schematics, netlisted to `build/spice/` by `make` |
 | `spice/` | the hand-written levels above them: ring, counter, time amplifier, Vernier, column |
 | `rtl/` | the controller, `tdc_ctrl.sv` |
-| `benches/` | ngspice decks, the controller's co-simulation harness, the column rig and the transfer driver |
-| `scripts/` | measurement code in Tcl: code arithmetic, transfer analysis, test-mode and span figures, the controller record reader |
+| `benches/` | ngspice decks, the controller's co-simulation harness, the column rig, the column bench and the convergence run |
+| `scripts/` | measurement code in Tcl: code arithmetic, transfer analysis and sweep, test-mode and span figures, the controller record reader, the column runs |
 | `tests/` | tcltest files, the controller's Icarus self-check and their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the simulation costs and settings, and the notes on design failures |
 
 ## Simulation time
 
-ngspice evaluates every device at every time point, and the column has about 2,300 transistors, so a time point costs 60 to 80 ms and a point of activity needs steps of about 20 ps to keep picosecond accuracy. Measured on this machine:
-
-| Run | Time | Notes |
-|---|---|---|
-| one normal conversion, 220 ns with the controller | 120 s, 1,891 time points | typical, run alone |
-| testmode, 36 pair conversions and the 400 ns window | more than 60 minutes at every corner | 22:55 run, eight runs sharing eight cores, stopped at its limit |
-| ta_gain, twelve residues | about 2 minutes a corner or sample | |
-| supply, three 1 us slots | 12 minutes | |
-| whole CI | 24 minutes | CI run of 2026-12-20 00:31, eight cores; the whole-column benches stop at their limits |
-
-The transfer sweep is a coarse pass of twelve points over 300 ps, then every code edge bisected to 0.5 ps in at most three rounds. After test mode that is about 60 conversions of about a minute each. Neither it nor test mode fits in CI, so their rows are open.
+SIMULATION_TABLE
