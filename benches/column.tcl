@@ -40,21 +40,24 @@ proc read_result {dir} {
     return $result
 }
 
+# START of normal slot k, the given time after its ARM, in ns
+proc slot_start {k after_arm} {
+    return [expr {[tdc_sim::first_arm_ns 0] + 10.0 * $tdc_sim::slot * $k + $after_arm}]
+}
+
 # Normal conversions of the given intervals, one slot each, START 20 ns after
 # ARM. Returns {interval coarse fine code hit} lists in the order given.
 proc convert {dir name intervals} {
-    set arm [tdc_sim::first_arm_ns 0]
-    set period [expr {10.0 * $tdc_sim::slot}]
     set starts {}
     set stops {}
     set k 0
     foreach interval $intervals {
-        set start [expr {$arm + $period * $k + 20.0}]
+        set start [slot_start $k 20.0]
         lappend starts $start
         lappend stops [expr {$start + $interval / 1000.0}]
         incr k
     }
-    set end [expr {$arm + $period * [llength $intervals] + 10.0}]
+    set end [slot_start $k 10.0]
     tdc_sim::deck $dir $name 0 $end $starts $stops
     set record [tdc_sim::run $dir $name]
     set conversions [dict get $record conversions]
@@ -128,25 +131,22 @@ proc part_sweep {dir} {
 
 proc part_span {dir} {
     global span_intervals
-    set arm [tdc_sim::first_arm_ns 0]
-    set period [expr {10.0 * $tdc_sim::slot}]
     set starts {}
     set stops {}
     set k 0
     foreach interval $span_intervals {
-        set start [expr {$arm + $period * $k + 30.0}]
+        set start [slot_start $k 30.0]
         lappend starts $start
         lappend stops [expr {$start + $interval / 1000.0}]
         incr k
     }
-    set start [expr {$arm + $period * $k + 30.0}]
+    set start [slot_start $k 30.0]
     lappend starts $start
     lappend stops [expr {$start - 20.0}] [expr {$start + 10.0}]
     incr k
-    set start [expr {$arm + $period * $k + 30.0}]
-    lappend stops [expr {$start - 20.0}]
+    lappend stops [expr {[slot_start $k 30.0] - 20.0}]
     incr k
-    set end [expr {$arm + $period * $k + 10.0}]
+    set end [slot_start $k 10.0]
     tdc_sim::deck $dir span 0 $end $starts $stops
     set record [tdc_sim::run $dir span]
     set conversions [dict get $record conversions]

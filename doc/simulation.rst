@@ -176,3 +176,8 @@ past CI's budget of 200 CPU-minutes, so CI runs the column bench at no corner, a
 in ``signoff/pending`` under ``ci_cost``. ``make column``, ``make testmode`` and ``make transfer``
 run it at one corner. The plan's fall-back, a sweep of three codes either side, would save about
 15% and was not enough to matter.
+
+The CI run on a clean clone of commit b843321 (started 11:56 on 2026-12-20, 8 cores, one other
+ngspice run sharing the machine) took 22.5 minutes wall and 147 CPU-minutes (user 146.8, system
+0.6). ``ta_gain``'s four corners and 30 samples are 125 of them, at 200 to 240 CPU seconds a run.
+On a 2-core machine the same work needs about 75 minutes wall.

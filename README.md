@@ -17,7 +17,26 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Every figure is from the schematic (no layout is drawn yet) with fixed seeds. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-RESULTS_TABLE
+"CI run" is `.ci/run` on a clean clone of commit b843321, started at 11:56 on 2026-12-20, with an empty HOME; the commits after it change documents, the pending list and the column bench's slot arithmetic, which CI does not run. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+
+| Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
+|---|---|---|---|---|
+| Time-amplifier gain, residues 10 to 250 ps | 4.01 to 4.15, met | ff_1v98_m40 4.02 to 4.15; ss_1v62_125 4.20 at 10 ps and no SP2 from 200 ps; ss_1v62_m40 5.37 at 10 ps and no SP2 from 160 ps | 3.84 to 4.16 | CI run |
+| Gain, residues 300 to 500 ps | 3.99 to 4.03 | ff_1v98_m40 4.01 to 4.04; both ss corners 4.06 to 4.09 at 300 ps and no SP2 at 400 and 500 ps | 3.84 to 4.16 (own row) | CI run |
+| Gain spread, 30 mismatch samples | 1.49% (gain_fit 3.93 to 4.15) | | 1% | CI run |
+| Zero-residue output interval, spread over the run | 0.15 ps | 0.08 ps ff_1v98_m40; void at the ss corners | 0.5 ps (own row) | CI run |
+| Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 12.8 ps | 56.2 ps ss_1v62_125, 14.4 ps ss_1v62_m40, 15.5 ps ff_1v98_m40 | 10 ps (own row) | CI run |
+| Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
+| Average supply current, 1 MS/s, 20 ns | 182.9 uA, column and the controller's output buffers | | 300 uA | CI run |
+| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | CI run |
+| Four ring ticks over one Vernier step | 15.76 | 15.28 to 17.72 | 13.5 to 18 (own row) | CI run |
+| Controller self-check failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
+| Test-mode residue, pair minus same phase, against the tick spacing | 167.4 against 165.1 ps | 253.0 against 253 ps ss_1v62_m40, 127.0 against 125 ps ff_1v98_m40 | | PWL-driven column runs, reltol 1e-4 |
+| Residue offset a, normal and same phase | about 30 ps, 31 ps | | 20 to 50 ps (plan) | PWL-driven column runs, reltol 1e-4 |
+| Dither step | 2.5 ps a step (0.25 LSB at a 10 ps LSB) | | 0.2375 to 0.2625 LSB (own row) | PWL-driven pair conversions, reltol 1e-4 |
+| Whole column rows: fine codes per step, DNL, missing codes, LSB agreement, span linearity, LSB | not measured in CI | not measured in CI | see `signoff/pending` | |
+
+The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, and a separate run of the test mode part at the same settings had not finished when this was written.
 
 ## Using it
 
@@ -45,4 +64,18 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
 
 ## Simulation time
 
-SIMULATION_TABLE
+ngspice evaluates every device at every time point, and each SKY130 MOSFET brings about five equations, so a time point of the whole column (1,585 transistors) costs 50 to 70 ms. The solver settings come from `make convergence` (`doc/simulation.rst`): only trtol 1, reltol 1e-5 and bypass off reproduce the tight reference within 1 ps on the amplifier's intervals and within 0.2 ps on ta_gain's 10 ps step. Measured on this machine at tt_1v80_27:
+
+| Run | Cost | Notes |
+|---|---|---|
+| one whole-column conversion, converged settings | 6,057 points, 362 CPU s | convergence run, 11:00; plan budget 10 s |
+| one whole-column conversion, bypass on, reltol 1e-3 | 1,017 points, 79 CPU s | convergence run, 11:00; misses the reference by 6 ps in and 39 ps out |
+| 30 ns of the test-mode window, trtol 1, bypass on | 1,296 points, 65 CPU s (1,915 points at ff_1v98_m40) | PWL-driven window deck |
+| column bench span part, bypass on, reltol 1e-3 | 10,219 points, 583 CPU s | column run of 10:51 |
+| column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
+| ta_gain, one corner or sample | 200 to 240 CPU s | CI run |
+| ta_wide, one corner | 96 to 123 CPU s | CI run |
+| ring_vernier, one corner | 176 to 197 CPU s | CI run |
+| whole CI on a clean clone, 8 cores | 22.5 minutes wall, 147 CPU-minutes (user 146.8, system 0.6) | CI run; one more ngspice run shared the machine |
+
+At the converged settings the column bench would cost about 14 CPU-hours a corner, so CI runs it at no corner and its rows stand open; `make column CORNER=...` runs it.
