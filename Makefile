@@ -45,8 +45,8 @@ core:
 model-sweep:
 	@echo "make model-sweep: the real-number model is not built yet (see signoff/pending)"; exit 1
 
-# the project's tests: unit tests, the controller self-check, then sign-off of every configuration
-unit: build/rtl/ctrl_tb.log
+# the project's tests: unit tests, then sign-off of every configuration (its logic bench runs the controller self-check)
+unit: build/rtl/ctrl_tb.vvp
 	tclsh tests/run.tcl
 
 signoff: all

@@ -247,12 +247,13 @@ puts [format "f0_code = %.2f" [dict get $figures f0]]
 puts [format "f0_plus_k_max = %.2f" [expr {[dict get $figures f0] + [dict get $figures steps_max]}]]
 puts [format "code_check = %d" [expr {$k eq [lmap q [dict get $test kq] {expr {($q + 2) >> 2}}]}]]
 
-# dither step: mean of (residue at dither 3 - at dither 0) / 3 over the nine pairs
+# Dither step: the delay that one setting adds to the injected STOP, so the mean
+# of (residue at dither 0 - at dither 3) / 3 over the nine pairs
 set residues [dict get $results testmode residues]
 set dither 0.0
 for {set pair 0} {$pair < 9} {incr pair} {
-    set dither [expr {$dither + ([lindex $residues [expr {4 * $pair + 3}]] \
-        - [lindex $residues [expr {4 * $pair}]]) / 3.0}]
+    set dither [expr {$dither + ([lindex $residues [expr {4 * $pair}]] \
+        - [lindex $residues [expr {4 * $pair + 3}]]) / 3.0}]
 }
 set dither [expr {$dither / 9.0}]
 puts [format "dither_ps = %.3f" $dither]

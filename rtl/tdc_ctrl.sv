@@ -47,6 +47,7 @@ module tdc_ctrl (
   localparam int ResetCycles  = 2;
   localparam int TmLastStep   = 37;
   localparam logic [7:0] KqReset = 8'd64;
+  localparam int ArmLead      = 2;
 
 `ifdef COSIM
   logic [63:0] KQ;
@@ -316,13 +317,16 @@ module tdc_ctrl (
               FRST   <= 1'b1;
             end
           end else begin
-            if (cycle == ResetCycles + 2) begin
-              ARM     <= 1'b1;
+            // ARM first rises in the first pair step, and the comparators need
+            // up to about 17 ns to settle (ss_1v62_m40), so WIN follows ARM by
+            // two cycles. ARM then stays high between pair conversions: turning
+            // the comparators off and on for every one costs a settling each time.
+            if (cycle == ResetCycles + 2)
+              ARM <= 1'b1;
+            if (cycle == ResetCycles + 2 + ArmLead) begin
               WIN     <= 1'b1;
               waiting <= 1'b1;
             end
-            // ARM stays high between pair conversions: turning the comparators
-            // off and on again for every conversion costs a long settling each time.
             if (capture) begin
               WIN       <= 1'b0;
               waiting   <= 1'b0;
