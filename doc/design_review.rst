@@ -128,7 +128,7 @@ Review of the first circuits and the revised plan
      - Test mode read step counts of 0 and F0 = 0, and normal fine codes crowded into 18 to 24.
      - high
      - The test-mode tick path copied the injection path without its load and came out 219 ps short, so every test residue was negative. The residue block is new: the test tick passes copies of the phase select and of the STOP latch, and normal residues start near 30 ps.
-     - PWL-driven pair, same-phase and normal conversions at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40 (pair minus same-phase residue within 2.4 ps of the tick spacing); ``column`` prints each step's fine code, ``f0_code``, ``f0_plus_k_max`` and ``step_code_max`` (run by ``make column``, not in CI).
+     - PWL-driven pair, same-phase and normal conversions at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40 (pair minus same-phase residue within 2.4 ps of the tick spacing); ``column`` prints each step's fine code, ``f0_code``, ``f0_plus_k_max`` and ``step_code_max`` (run by ``make column``, not in CI). Its test-mode part at tt_1v80_27 at unconverged settings read K_1 to K_7 of 16.25 to 16.75, F0 = 4.0 and no time-out.
    * - R1
      - FRST dumps C1 and C1R into VPED, so VPED carries the last residue into the next conversion.
      - high
