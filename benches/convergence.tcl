@@ -85,7 +85,10 @@ foreach run $runs {
     lassign $run name options tmax ta_tmax
     column_deck $name $options $tmax
     ta_deck $name $options $ta_tmax
+    # tclsh reading its script from standard input keeps going after an error,
+    # so the child catches its own and exits non-zero
     set script [string map [list NAME $name ROOT $root] {
+        if {[catch {
         source ROOT/scripts/tdc_sim.tcl
         set record [tdc_sim::run $::env(SIGNOFF_DIR) column_NAME]
         set values [tdc_sim::echoed [dict get $record log]]
@@ -96,6 +99,10 @@ foreach run $runs {
         puts [list [dict get $values input] [dict get $values output] \
             [dict get $conversion crs] [dict get $conversion fine] \
             [dict get $record points] [dict get $record seconds]]
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
     }]
     lappend channels $name column [open |[list [info nameofexecutable] << $script 2>@1] r]
 }
@@ -107,7 +114,11 @@ set column {}
 foreach {name kind channel} $channels {
     set output [read $channel]
     if {[catch {close $channel} message]} {
-        error "column run $name failed: $output $message"
+        if {$name eq "reference"} {
+            error "the reference column run failed: $output $message"
+        }
+        puts stderr "column run $name failed: $message"
+        continue
     }
     dict set column $name [lindex [split [string trim $output] \n] end]
 }
@@ -123,6 +134,10 @@ puts [format "reference_cpu_s = %.1f" $ref_seconds]
 puts [format "reference_ta_cpu_s = %.1f" $ref_ta_seconds]
 foreach run $candidates {
     set name [lindex $run 0]
+    if {![dict exists $column $name]} {
+        puts [format "%s_converged = 0" $name]
+        continue
+    }
     lassign [dict get $column $name] in out crs fine points seconds
     set in_error [expr {1e12 * abs($in - $ref_in)}]
     set out_error [expr {1e12 * abs($out - $ref_out)}]

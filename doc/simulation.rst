@@ -163,8 +163,17 @@ conversion, and read 121.70 ps in and 513.93 ps out. Its ``ta_gain`` read a 10 p
 Only reltol 1e-5 with bypass off meets both criteria, so ``timing_options.sp`` holds trtol 1,
 reltol 1e-5 and bypass off, and ``ta_gain`` runs with a largest step of 50 ps. Bypass is the
 largest error: it skips device evaluations whose terminals moved little, and the column's slow
-ramps and held nodes are exactly such devices. The convergence run at ff_1v98_m40 has not been made
-yet.
+ramps and held nodes are exactly such devices.
+
+``make convergence`` at ff_1v98_m40 (started 12:22 on 2026-12-20, the conversion now running 80 ns
+past START) confirms the choice. The reference read 104.12 ps in, 441.37 ps out and code 353
+(38,765 points, 1,602 CPU s), and its ``ta_gain`` 10 ps step 41.59 ps. Reltol 1e-5 with bypass off
+read 104.42 ps, 441.25 ps and code 353 (6,743 points), and a 10 ps step within 0.05 ps. Reltol 1e-4
+with bypass off missed by 1.43 ps in and 3.53 ps out, and every candidate with bypass on read an
+input interval of 0 ps, a conversion gone wrong. That run's own summary stopped at the candidate
+with reltol 1e-4 and bypass on, whose run captured no conversion, because its child process did
+not report the error. The bench now reports such a candidate as not converged and goes on. The
+figures above were read from the run's logs.
 
 Budgets
 -------
@@ -180,4 +189,6 @@ run it at one corner. The plan's fall-back, a sweep of three codes either side, 
 The CI run on a clean clone of commit b843321 (started 11:56 on 2026-12-20, 8 cores, one other
 ngspice run sharing the machine) took 22.5 minutes wall and 147 CPU-minutes (user 146.8, system
 0.6). ``ta_gain``'s four corners and 30 samples are 125 of them, at 200 to 240 CPU seconds a run.
-On a 2-core machine the same work needs about 75 minutes wall.
+A second CI run on commit e997adb (started 12:38, with only the convergence run at ff_1v98_m40
+sharing the machine) took 19.4 minutes wall and 125 CPU-minutes. On a 2-core machine the same work
+needs about 65 to 75 minutes wall.

@@ -17,7 +17,7 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Every figure is from the schematic (no layout is drawn yet) with fixed seeds. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit b843321, started at 11:56 on 2026-12-20, with an empty HOME; the commits after it change documents, the pending list and the column bench's slot arithmetic, which CI does not run. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit b843321, started at 11:56 on 2026-12-20, with an empty HOME. A second CI run on commit e997adb (started 12:38, after the controller change) gave the same figures; the commits after it change documents, the pending list and the convergence bench, which CI does not run. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
@@ -77,6 +77,7 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | ta_gain, one corner or sample | 200 to 240 CPU s | CI run |
 | ta_wide, one corner | 96 to 123 CPU s | CI run |
 | ring_vernier, one corner | 176 to 197 CPU s | CI run |
-| whole CI on a clean clone, 8 cores | 22.5 minutes wall, 147 CPU-minutes (user 146.8, system 0.6) | CI run; one more ngspice run shared the machine |
+| whole CI on a clean clone, 8 cores | 19.4 minutes wall, 125 CPU-minutes (user 124.8, system 0.5) | CI run on e997adb, started 12:38 |
+| the same, before the controller change | 22.5 minutes wall, 147 CPU-minutes (user 146.8, system 0.6) | CI run on b843321, started 11:56, one more ngspice run sharing the machine |
 
 At the converged settings the column bench would cost about 14 CPU-hours a corner, so CI runs it at no corner and its rows stand open; `make column CORNER=...` runs it.
