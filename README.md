@@ -77,7 +77,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | ta_gain, one corner or sample | 200 to 240 CPU s | CI run |
 | ta_wide, one corner | 96 to 123 CPU s | CI run |
 | ring_vernier, one corner | 176 to 197 CPU s | CI run |
-| whole CI on a clean clone, 8 cores | 19.4 minutes wall, 125 CPU-minutes (user 124.8, system 0.5) | CI run on e997adb, started 12:38 |
+| whole CI on a clean clone, 8 cores | 20.9 minutes wall, 151 CPU-minutes (user 150.1, system 0.7) | CI run on cbbb9ec, started 13:02, the last before this commit (README only) |
+| the same, earlier | 19.4 minutes wall, 125 CPU-minutes (user 124.8, system 0.5) | CI run on e997adb, started 12:38 |
 | the same, before the controller change | 22.5 minutes wall, 147 CPU-minutes (user 146.8, system 0.6) | CI run on b843321, started 11:56, one more ngspice run sharing the machine |
 
 At the converged settings the column bench would cost about 14 CPU-hours a corner, so CI runs it at no corner and its rows stand open; `make column CORNER=...` runs it.
