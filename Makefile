@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode column convergence core model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column convergence crossed core model-sweep unit signoff test clean
 
 all: netlists rtl
 
@@ -38,6 +38,13 @@ column: all
 # solver settings of the timing benches against a tight reference, at typical and fast
 convergence: all
 	signoff sim benches/convergence.toml convergence --corner tt_1v80_27,ff_1v98_m40
+
+# each block's shortest bench at the corners that the locked ones leave out
+CROSSED := ff_1v62_125,ss_1v98_m40,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,sf_1v62_m40,fs_1v62_m40
+crossed: all
+	@for bench in comparator bias_startup ring_vernier ta_gain ta_wide; do \
+	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
+	done
 
 core:
 	@echo "make core: the drawn time-amplifier core is not built yet (see signoff/pending)"; exit 1

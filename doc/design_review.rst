@@ -207,8 +207,8 @@ Review of the first circuits and the revised plan
    * - V2
      - Printed checks had no rows.
      - medium
-     - Rows for the arithmetic against the controller, open brackets, the early-STOP hit, the weights read back and the largest step code. A Vernier monotonicity row is not written yet.
-     - ``column`` rows ``code_arithmetic``, ``sweep_brackets``, ``early_stop_hit``, ``weights_record``, ``step_code_max``.
+     - Rows for the arithmetic against the controller, open brackets, the early-STOP hit, the weights read back, the largest step code and the Vernier's monotonicity.
+     - ``column`` rows ``code_arithmetic``, ``sweep_brackets``, ``early_stop_hit``, ``weights_record``, ``step_code_max``; ``ring_vernier`` row ``vernier_mono``.
    * - V3
      - The sweep spanned 300 ps, less than a tick at ss_1v62_m40.
      - medium
