@@ -175,6 +175,12 @@ with reltol 1e-4 and bypass on, whose run captured no conversion, because its ch
 not report the error. The bench now reports such a candidate as not converged and goes on. The
 figures above were read from the run's logs.
 
+Trtol above 1 was tried last, with reltol 1e-5 and bypass off, from the same decks at
+ff_1v98_m40 (started 13:44 on 2026-12-20). The conversion missed the reference by 1.81 ps in and
+7.98 ps out at trtol 3 (4,517 points) and by 2.42 ps and 8.61 ps at trtol 7. Its ``ta_gain`` 10 ps
+step stayed within 0.01 ps and 0.11 ps of the reference in 172 and 103 CPU seconds, but one set of
+settings serves every timing bench, so trtol stays at 1.
+
 Budgets
 -------
 
