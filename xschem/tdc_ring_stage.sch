@@ -97,3 +97,86 @@ C {lab_pin.sym} 580 400 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 620 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l64 lab=VSS}
 T {dummy: equal drain load on OUTN} 640 340 0 0 0.2 0.2 {}
+T {twice MNR for even edges} 240 -60 0 0 0.2 0.2 {}
+T {half the pfet width for even rise and fall} 840 -60 0 0 0.2 0.2 {}
+T {B side: copy of the A side} 40 140 0 0 0.2 0.2 {}
+T {same keeper on OUTN} 40 340 0 0 0.2 0.2 {}
+T {wire loads of the cell alone, about 0.1 fF/um} -40 560 0 0 0.2 0.2 {}
+T {the phase lines beyond the cell are in the ring netlist} -40 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 650 0 0 {name=CW1
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 620 0 0 {name=l65 lab=OUTP}
+C {lab_pin.sym} 0 680 0 0 {name=l66 lab=VSS}
+C {devices/capa.sym} 200 650 0 0 {name=CW2
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 620 0 0 {name=l67 lab=OUTN}
+C {lab_pin.sym} 200 680 0 0 {name=l68 lab=VSS}
+C {devices/capa.sym} 400 650 0 0 {name=CW3
+m=1
+value=0.25f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 620 0 0 {name=l69 lab=INP}
+C {lab_pin.sym} 400 680 0 0 {name=l70 lab=VSS}
+C {devices/capa.sym} 600 650 0 0 {name=CW4
+m=1
+value=0.25f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 600 620 0 0 {name=l71 lab=INN}
+C {lab_pin.sym} 600 680 0 0 {name=l72 lab=VSS}
+C {devices/capa.sym} 800 650 0 0 {name=CW5
+m=1
+value=0.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 620 0 0 {name=l73 lab=runb}
+C {lab_pin.sym} 800 680 0 0 {name=l74 lab=VSS}
+C {devices/capa.sym} 1000 650 0 0 {name=CW6
+m=1
+value=0.8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1000 620 0 0 {name=l75 lab=RUN}
+C {lab_pin.sym} 1000 680 0 0 {name=l76 lab=VSS}
+C {devices/capa.sym} 0 770 0 0 {name=CW7
+m=1
+value=0.3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 740 0 0 {name=l77 lab=RST}
+C {lab_pin.sym} 0 800 0 0 {name=l78 lab=VSS}
+C {devices/capa.sym} 200 770 0 0 {name=CW8
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 740 0 0 {name=l79 lab=pa}
+C {lab_pin.sym} 200 800 0 0 {name=l80 lab=VSS}
+C {devices/capa.sym} 400 770 0 0 {name=CW9
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 740 0 0 {name=l81 lab=pb}
+C {lab_pin.sym} 400 800 0 0 {name=l82 lab=VSS}
+C {devices/capa.sym} 600 770 0 0 {name=CW10
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 600 740 0 0 {name=l83 lab=na}
+C {lab_pin.sym} 600 800 0 0 {name=l84 lab=VSS}
+C {devices/capa.sym} 800 770 0 0 {name=CW11
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 740 0 0 {name=l85 lab=nb}
+C {lab_pin.sym} 800 800 0 0 {name=l86 lab=VSS}

@@ -146,3 +146,99 @@ C {lab_pin.sym} 220 770 0 0 {name=l101 lab=QB}
 C {lab_pin.sym} 180 800 0 0 {name=l102 lab=clki}
 C {lab_pin.sym} 220 830 0 0 {name=l103 lab=c}
 C {lab_pin.sym} 220 800 0 0 {name=l104 lab=VDD}
+T {clock and reset inverters: pfet twice the nfet} 240 -60 0 0 0.2 0.2 {}
+T {second clock phase} 440 -60 0 0 0.2 0.2 {}
+T {local RST inverse} 840 -60 0 0 0.2 0.2 {}
+T {min transmission gate} 240 140 0 0 0.2 0.2 {}
+T {NAND of a and rstb, min devices} 840 140 0 0 0.2 0.2 {}
+T {L 0.3 um: the master input wins} 240 340 0 0 0.2 0.2 {}
+T {feedback gate of the master} 440 340 0 0 0.2 0.2 {}
+T {NOR of c and RST, series pfets at twice the width} 240 540 0 0 0.2 0.2 {}
+T {QB clocks the next bit} 840 540 0 0 0.2 0.2 {}
+T {slave feedback gate} 40 740 0 0 0.2 0.2 {}
+T {wire loads of the cell alone, about 0.1 fF/um} -40 960 0 0 0.2 0.2 {}
+T {CLK wire is in the phase line estimate of the ring netlist} -40 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1050 0 0 {name=CW1
+m=1
+value=0.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 1020 0 0 {name=l105 lab=clkb}
+C {lab_pin.sym} 0 1080 0 0 {name=l106 lab=VSS}
+C {devices/capa.sym} 200 1050 0 0 {name=CW2
+m=1
+value=0.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 1020 0 0 {name=l107 lab=clki}
+C {lab_pin.sym} 200 1080 0 0 {name=l108 lab=VSS}
+C {devices/capa.sym} 400 1050 0 0 {name=CW3
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 1020 0 0 {name=l109 lab=rstb}
+C {lab_pin.sym} 400 1080 0 0 {name=l110 lab=VSS}
+C {devices/capa.sym} 600 1050 0 0 {name=CW4
+m=1
+value=0.3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 600 1020 0 0 {name=l111 lab=a}
+C {lab_pin.sym} 600 1080 0 0 {name=l112 lab=VSS}
+C {devices/capa.sym} 800 1050 0 0 {name=CW5
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 1020 0 0 {name=l113 lab=b}
+C {lab_pin.sym} 800 1080 0 0 {name=l114 lab=VSS}
+C {devices/capa.sym} 1000 1050 0 0 {name=CW6
+m=1
+value=0.2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1020 0 0 {name=l115 lab=af}
+C {lab_pin.sym} 1000 1080 0 0 {name=l116 lab=VSS}
+C {devices/capa.sym} 0 1170 0 0 {name=CW7
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 1140 0 0 {name=l117 lab=c}
+C {lab_pin.sym} 0 1200 0 0 {name=l118 lab=VSS}
+C {devices/capa.sym} 200 1170 0 0 {name=CW8
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 1140 0 0 {name=l119 lab=nm}
+C {lab_pin.sym} 200 1200 0 0 {name=l120 lab=VSS}
+C {devices/capa.sym} 400 1170 0 0 {name=CW9
+m=1
+value=0.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 1140 0 0 {name=l121 lab=pnq}
+C {lab_pin.sym} 400 1200 0 0 {name=l122 lab=VSS}
+C {devices/capa.sym} 600 1170 0 0 {name=CW10
+m=1
+value=0.8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 600 1140 0 0 {name=l123 lab=Q}
+C {lab_pin.sym} 600 1200 0 0 {name=l124 lab=VSS}
+C {devices/capa.sym} 800 1170 0 0 {name=CW11
+m=1
+value=0.8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 1140 0 0 {name=l125 lab=QB}
+C {lab_pin.sym} 800 1200 0 0 {name=l126 lab=VSS}
+C {devices/capa.sym} 1000 1170 0 0 {name=CW12
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1140 0 0 {name=l127 lab=RST}
+C {lab_pin.sym} 1000 1200 0 0 {name=l128 lab=VSS}
