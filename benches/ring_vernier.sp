@@ -83,7 +83,7 @@ let vh = mean(v(vdd)) / 2
 * ring ticks
 let hi = v(ph0) gt vh
 let np = length(hi)
-let rises = mean((hi[1,np-1] - hi[0,np-2]) gt 0.5) * (np - 1)
+let rises = floor(mean((hi[1,np-1] - hi[0,np-2]) gt 0.5) * (np - 1) + 0.5)
 meas tran ph0_first when v(ph0)=$&vh rise=3
 meas tran ph0_last when v(ph0)=$&vh rise=$&rises
 let tau_ps = 1e12 * (ph0_last - ph0_first) / (8 * (rises - 3))
