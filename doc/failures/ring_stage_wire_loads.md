@@ -4,6 +4,6 @@
 
 **Cause.** Each phase line now carries 0.5 fF of output wiring in the driving stage and 0.25 fF of input wiring in the next, on top of the 2 fF line in the ring netlist. At about 9 ps a femtofarad this is a 4 to 5% slower ring, and the slow cold corner had only 1.6% of margin left. The estimates sit at the low end of 0.1 to 0.2 fF/um, so a drawn stage will not be lighter.
 
-**Fix.** None in the wire estimates. The ring must get faster at ss_1v62_m40 (wider stage devices or headers), or the Vernier step longer, by at least 3% to bring K back under 18.
+**Fix.** The wire estimates stay. The stage's inverter and enable devices were widened by 8% (2.05/1.03 um), which brought tau to 155.6 ps at tt_1v80_27 and 238.2 ps at ss_1v62_m40, and K to 15.41 and 17.35 (ring_vernier, signoff sim, 14:29 on 2026-12-20).
 
-At tt_1v80_27 the bench also reported cnt_ok 0 and a failed tick measurement, although the counter read 15 for 15 PH0 rises. The bench takes the rise count as a product of a mean and a length, which is not an exact integer, so the tick loop runs one period too far and the comparison with the count fails. With the count rounded (a scratch copy of the deck) the same run gave cnt_ok 1 and a tick spread of 0.75 ps.
+At tt_1v80_27 the bench also reported cnt_ok 0 and a failed tick measurement, although the counter read 15 for 15 PH0 rises. The bench takes the rise count as a product of a mean and a length, which is not an exact integer, so the tick loop runs one period too far and the comparison with the count fails. The bench now rounds the count, and the same corner reads cnt_ok 1 with a tick spread of 0.76 ps.
