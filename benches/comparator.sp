@@ -1,5 +1,7 @@
 comparator: start from disabled, then a 0.25 mV/ps ramp against levels of 0.05 to 0.65 V held on a floating MIM capacitor
 
+.include $ROOT/benches/timing_options.sp
+
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_cmp 0
 
@@ -49,18 +51,19 @@ meas tran supply_level find v(vdd) at=1n
 let half = 0.5 * supply_level
 
 * rising OUT edges before the first ramp, and any ramp without exactly one
+* The counts are rounded, because a mean times the vector length is not an exact integer.
 let points = length(time)
 let out_high = v(out) gt half
 let out_rise = (out_high[1,points-1] - out_high[0,points-2]) gt 0.5
 let times = time[1,points-1]
 let count = length(times)
-let false_edges = mean(out_rise * (times lt 55.1n)) * count
+let false_edges = floor(mean(out_rise * (times lt 55.1n)) * count + 0.5)
 echo "cmp_startup_edges = $&false_edges"
 let k = 0
 while k < 8
   let t0 = 51.5n + k * 8.5n + 3.5n * (k eq 0)
   let t1 = 60n + k * 8.5n
-  let edges = mean(out_rise * (times ge t0) * (times lt t1)) * count
+  let edges = floor(mean(out_rise * (times ge t0) * (times lt t1)) * count + 0.5)
   let false_edges = false_edges + abs(edges - 1)
   let k = k + 1
 end

@@ -11,7 +11,7 @@ vmode MODE 0 0
 vstart start_src 0 pulse(0 {vdd} 175n 50p 50p 8n 1u)
 vstop stop_src 0 pulse(0 {vdd} 195n 50p 50p 4n 1u)
 
-.option bypass=1
+.option bypass=0
 .save i(vdd) v(DONE)
 .tran 20p 3.06u 0 2n
 
