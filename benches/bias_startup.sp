@@ -6,7 +6,7 @@ Vmeas vdd vdd_bias 0
 xbias vdd_bias 0 vbp vbpc vbn vped tdc_bias
 
 * real loads: source and cascode gates, pedestal, comparator tails
-xcore vdd 0 vdd arm vbp vbpc vped 0 vdd 0 vdd v1 v1r v2 tdc_ta_core
+xcore vdd 0 vdd arm vbp vbpc vped 0 vdd 0 vdd 0 vdd v1 v1r v2 tdc_ta_core
 xref vdd 0 vdd 0 vbn v2 v1r out_ref tdc_comparator
 xsig vdd 0 vdd 0 vbn v2 v1 out_sig tdc_comparator
 
