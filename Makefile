@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl transfer testmode column convergence crossed core model-sweep unit signoff test clean
 
-all: netlists rtl
+all: netlists rtl core
 
 netlists: $(NETLISTS)
 
@@ -46,8 +46,13 @@ crossed: all
 	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
 	done
 
-core:
-	@echo "make core: the drawn time-amplifier core is not built yet (see signoff/pending)"; exit 1
+# the drawn time-amplifier core
+core: build/layout/tdc_ta_core.gds
+
+build/layout/tdc_ta_core.gds: layout/tdc_ta_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no layout; see build/layout/magic.log"; exit 1; }
 
 model-sweep:
 	@echo "make model-sweep: the real-number model is not built yet (see signoff/pending)"; exit 1

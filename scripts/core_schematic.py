@@ -62,19 +62,6 @@ for index in 'ab':
     s.mos(f'MPI{index}', 'pfet_01v8_lvt', 'VSS', 'V2', 'VSS', 'VDD', 4, 0.35, why='as a comparator PMOS input' if index == 'a' else None)
     s.mos(f'MNI{index}', 'nfet_01v8_lvt', 'VDD', 'V2', 'VDD', 'VSS', 1, 0.15, why='as a comparator NMOS input' if index == 'a' else None)
 
-s.group('estimated wire load, 0.15 fF/um, 1 : 1 : 4 on V1, V1R, V2')
-loads = [('V1', '2f'), ('V1R', '2f'), ('V2', '8f'), ('X1', '2f'), ('X2', '2f'), ('X3', '2f'),
-         ('S1', '2f'), ('S2', '2f')]
-loads2 = [('S3', '2f'), ('K1', '1f'), ('K2', '1f'), ('K3', '1f'), ('GND_PHASE', '2f'), ('PED_PHASE', '2f'),
-          ('frstb', '1f'), ('f1', '0.3f')]
-loads3 = [('f2', '0.3f'), ('f3', '0.3f'), ('f4', '0.3f'), ('f5', '0.3f')]
-count = 0
-for block in (loads, loads2, loads3):
-    if count:
-        s.group('estimated wire load')
-    for net, value in block:
-        count += 1
-        s.cap(f'CW{count}', net, value)
 if P['decouple'] != '0':
     s.group('local decoupling of the source and cascode gates')
     side = P['decouple']
