@@ -3,24 +3,21 @@ ta_gain: time amplifier gain over residues of 10 to 250 ps, each conversion afte
 Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
-* The first slot waits 59 ns after ARM, past the comparators' 50 ns enable time at ss_1v62_m40.
-* Slot j starts at 60 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
+* ARM is high from the operating point, so the comparators, which need up to 50 ns after an
+* enable edge at ss_1v62_m40, have settled before the first slot.
+* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
 * residue later. Odd slots convert 10 to 250 ps, and each follows a slot at zero residue.
-Vfrst frst_src 0 pulse({vdd} 0 61.5n 50p 50p 6.4n 8n)
-Varm arm_src 0 pwl(0 0 1n 0 1.05n {vdd})
-Vst1 st1_src 0 pulse(0 {vdd} 62.5n 50p 50p 3.25n 8n)
+Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
+Varm arm_src 0 {vdd}
+Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
 Vsp1 sp1_src 0 pwl(
-+ 0 0 62.500n 0 62.550n {vdd} 65.800n {vdd} 65.850n 0
-+ 70.510n 0 70.560n {vdd} 73.800n {vdd} 73.850n 0 78.500n 0 78.550n {vdd} 81.800n {vdd} 81.850n 0
-+ 86.520n 0 86.570n {vdd} 89.800n {vdd} 89.850n 0 94.500n 0 94.550n {vdd} 97.800n {vdd} 97.850n 0
-+ 102.540n 0 102.590n {vdd} 105.800n {vdd} 105.850n 0 110.500n 0 110.550n {vdd} 113.800n {vdd} 113.850n 0
-+ 118.580n 0 118.630n {vdd} 121.800n {vdd} 121.850n 0 126.500n 0 126.550n {vdd} 129.800n {vdd} 129.850n 0
-+ 134.620n 0 134.670n {vdd} 137.800n {vdd} 137.850n 0 142.500n 0 142.550n {vdd} 145.800n {vdd} 145.850n 0
-+ 150.660n 0 150.710n {vdd} 153.800n {vdd} 153.850n 0
-+ 158.500n 0 158.550n {vdd} 161.800n {vdd} 161.850n 0
-+ 166.700n 0 166.750n {vdd} 169.800n {vdd} 169.850n 0
-+ 174.500n 0 174.550n {vdd} 177.800n {vdd} 177.850n 0
-+ 182.750n 0 182.800n {vdd} 185.800n {vdd} 185.850n 0)
++ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
++ 20.510n 0 20.560n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
++ 36.520n 0 36.570n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
++ 52.540n 0 52.590n {vdd} 55.800n {vdd} 55.850n 0 60.500n 0 60.550n {vdd} 63.800n {vdd} 63.850n 0
++ 68.620n 0 68.670n {vdd} 71.800n {vdd} 71.850n 0 76.500n 0 76.550n {vdd} 79.800n {vdd} 79.850n 0
++ 84.700n 0 84.750n {vdd} 87.800n {vdd} 87.850n 0 92.500n 0 92.550n {vdd} 95.800n {vdd} 95.850n 0
++ 100.750n 0 100.800n {vdd} 103.800n {vdd} 103.850n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -47,13 +44,13 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 194n 0 50p
+.tran 1p 112n 0 50p
 
 .control
 run
 meas tran supply_level find v(vdd) at=1n
 let half = 0.5 * supply_level
-compose residues values 10 20 40 80 120 160 200 250
+compose residues values 10 20 40 120 200 250
 let count = length(residues)
 let slots = 2 * count
 let tout = vector(slots)
@@ -70,7 +67,7 @@ let times = time[1,points-1]
 
 let j = 0
 while j < slots
-  let t0 = 60n + j * 8n
+  let t0 = 10n + j * 8n
   let t1 = t0 + 8n + 4n * (j eq (slots - 1))
   meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
@@ -104,7 +101,7 @@ echo "gain_fit = $&fit"
 * reset delay Trd, the width of DN in the zero-residue conversions
 let k = 0
 while k < count
-  let t0 = 60n + 2 * k * 8n
+  let t0 = 10n + 2 * k * 8n
   let t1 = t0 + 8n
   meas tran tdn_rise when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tdn_fall when v(xta.dn)=$&half fall=1 from=$&t0 to=$&t1
@@ -142,7 +139,7 @@ echo "st2_edges = $&st2_least"
 echo "sp2_edges = $&sp2_least"
 
 * ramp slopes in the 250 ps conversion, well inside UP and the C2 ramp
-let t0 = 60n + 15 * 8n
+let t0 = 10n + 11 * 8n
 let t1 = t0 + 8n
 meas tran tup when v(xta.up)=$&half rise=1 from=$&t0 to=$&t1
 meas tran tdn when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1

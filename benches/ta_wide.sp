@@ -3,17 +3,18 @@ ta_wide: time amplifier gain over residues of 300 to 500 ps, the slow corners' r
 Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
-* The first slot waits 59 ns after ARM, past the comparators' 50 ns enable time at ss_1v62_m40.
-* Slot j starts at 60 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
+* ARM is high from the operating point, so the comparators, which need up to 50 ns after an
+* enable edge at ss_1v62_m40, have settled before the first slot.
+* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
 * residue later. Odd slots convert 300 to 500 ps, and each follows a slot at zero residue.
-Vfrst frst_src 0 pulse({vdd} 0 61.5n 50p 50p 6.4n 8n)
-Varm arm_src 0 pwl(0 0 1n 0 1.05n {vdd})
-Vst1 st1_src 0 pulse(0 {vdd} 62.5n 50p 50p 3.25n 8n)
+Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
+Varm arm_src 0 {vdd}
+Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
 Vsp1 sp1_src 0 pwl(
-+ 0 0 62.500n 0 62.550n {vdd} 65.800n {vdd} 65.850n 0
-+ 70.800n 0 70.850n {vdd} 73.800n {vdd} 73.850n 0 78.500n 0 78.550n {vdd} 81.800n {vdd} 81.850n 0
-+ 86.900n 0 86.950n {vdd} 89.800n {vdd} 89.850n 0 94.500n 0 94.550n {vdd} 97.800n {vdd} 97.850n 0
-+ 103.000n 0 103.050n {vdd} 105.800n {vdd} 105.850n 0)
++ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
++ 20.800n 0 20.850n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
++ 36.900n 0 36.950n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
++ 53.000n 0 53.050n {vdd} 55.800n {vdd} 55.850n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -40,7 +41,7 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 114n 0 50p
+.tran 1p 64n 0 50p
 
 .control
 run
@@ -63,7 +64,7 @@ let times = time[1,points-1]
 
 let j = 0
 while j < slots
-  let t0 = 60n + j * 8n
+  let t0 = 10n + j * 8n
   let t1 = t0 + 8n + 4n * (j eq (slots - 1))
   meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1

@@ -109,8 +109,10 @@ Second review
      - Comparators wait with equal inputs, so offset can send ST2 early.
      - FRST resets C1 and C1R to a pedestal VPED (about 100 mV) and C2 to ground, so both comparators
        idle low; outputs pass only after OPEN.
-     - ``ta_gain`` under the 30-sample mismatch run prints ``tout0_ps`` (the ST2-to-SP2 offset at
-       zero residue).
+     - ``ta_gain`` prints ``tout0_ps`` (the ST2-to-SP2 offset at zero residue), bounded to one Vernier
+       step at every corner (row ``ta_tout0``) and over the 30 mismatch samples (row
+       ``ta_tout0_mismatch``, open: 93 ps at 1 sigma in the CI run of 11:56, which at the ramp's
+       slope is about 23 mV of offset between the two comparators).
 
 Review of the first circuits and the revised plan
 -------------------------------------------------
@@ -132,37 +134,37 @@ Review of the first circuits and the revised plan
    * - R1
      - FRST dumps C1 and C1R into VPED, so VPED carries the last residue into the next conversion.
      - high
-     - Not fixed yet. A two-phase reset (ground, then VPED) made the charge independent of the residue in a trial, but VPED still recovers with about 45 ns.
-     - ``ta_gain`` follows every residue with a zero-residue conversion and prints ``tout0_drift_ps`` (row ``ta_zero_drift``, open).
+     - FRST resets C1 and C1R in two phases, to ground and then to VPED, so the charge taken from VPED no longer depends on the residue. The bias drives VPED from a follower and comes back within 0.1 mV 28 to 38 ns after a 400 fF dump from 1 V. The zero-residue interval still drifts by 0.4 to 0.9 ps on the schematic and by 1.6 to 4.6 ps on the extracted core (see the failure note on the core's layout parasitics).
+     - ``ta_gain`` follows every residue with a zero-residue conversion and prints ``tout0_drift_ps`` (row ``ta_zero_drift``, open); ``bias_startup`` prints ``ped_settle_ns``.
    * - R2
      - The comparator is a folded cascode, not complementary pairs summed into a common-source stage.
      - high
-     - Not fixed yet. Trials with complementary lvt pairs and mirror loads missed the delay spread by far; see the failure note on mirror summing.
-     - ``comparator`` bench, row ``comparator_spread`` (open).
+     - Not fixed. Three rebuilds with complementary lvt pairs failed: mirror loads (0.5 to 0.9 ns of spread), a folded sum (64 to 214 ps) and a transimpedance sum at about 190 uA (6.0, 14.2, 35.3 and 8.8 ps at tt, ss_1v62_125, ss_1v62_m40 and ff, with four to eight times the input capacitance). The column keeps the folded cascode; see the failure notes on the comparator.
+     - ``comparator`` bench, row ``comparator_spread`` (open, 12.2 to 56.3 ps).
    * - R3
      - At ss_1v62_m40 the first conversion gave two ST2 and two SP2 edges.
      - high
-     - Not fixed yet.
-     - ``comparator`` starts from disabled with one input at 0 V (rows ``comparator_false_edges`` and ``comparator_enable``, open); ``ta_gain`` counts edges (rows ``ta_edges_st2``, ``ta_edges_sp2``).
+     - In the amplifier the outputs pass only after OPEN, and ``ta_gain`` now holds ARM from the operating point, so ST2 and SP2 give one edge a conversion at every corner. The comparator alone still gives one false edge after enable (the third rebuild had none but was not merged).
+     - ``comparator`` starts from disabled with one input at 0 V (row ``comparator_false_edges``, open; ``comparator_enable`` met); ``ta_gain`` and ``ta_wide`` count edges (rows ``ta_edges_st2``, ``ta_edges_sp2``, ``ta_wide_edges_*``, met).
    * - R4
      - Trd is gate delay, 330 ps at ss_1v62_m40.
      - medium
-     - Not fixed yet (a bias-tracked stage was tried and still gave 158 to 183 ps at the ss corners).
-     - ``ta_gain`` at every corner.
+     - The reset delay charges a node from a PMOS mirror of VBP, so Trd follows the bias current: 112 to 155 ps over the four corners on the extracted core.
+     - ``ta_gain`` prints ``trd_ps`` at every corner.
    * - R5
      - The switches leave 0.25 V on the cascode at ss_1v62_m40, and the gain compresses with residue.
      - medium
-     - Not fixed yet.
-     - ``ta_gain`` at every corner (gain at 10 and 250 ps).
+     - Switches of 16/0.35 um in four fingers: at ss_1v62_m40 the source keeps 0.33 V and the cascode 0.36 V at the top crossing of a 500 ps residue.
+     - ``ta_gain`` and ``ta_wide`` at every corner (gain at 10 to 500 ps).
    * - R6
      - UP's width depends on the residue, so the 10 ps gain reads high.
      - medium
-     - Not fixed yet.
-     - ``ta_gain`` at every corner.
+     - The flags are cleared only by FRST, and each switch gate is one gate of two settled signals, so both switches of a leg overlap at turn-on and turn-off and UP and DN end from one edge. The capacitor switch closes about 35 ps before the dump switch opens.
+     - ``ta_gain`` at every corner (gain at 10 ps against 250 ps).
    * - R7
      - The comparator's inputs are 0.15 um2 and its bench held INN from an ideal source.
      - medium
-     - The bench now holds INN on 200 fF of MIM capacitance left floating before the ramp, and prints the kick. The cell is not changed yet.
+     - The bench holds INN on 200 fF of MIM capacitance left floating before the ramp, and prints the kick. The committed cell's inputs are still small; the third rebuild had 4.2 um2 inputs but was not merged (see R2).
      - ``comparator`` (``cmp_kick_mv``, ``cmp_delay_spread_ps``).
    * - R8
      - ring_vernier stopped with 'timestep too small' at three corners.
@@ -172,23 +174,23 @@ Review of the first circuits and the revised plan
    * - R9
      - No net carried a wire capacitance.
      - medium
-     - Estimated wire loads on every net of the Vernier stage, arbiter, clock-input load and residue block, and 2 fF on every ring phase. The phase detector, core, comparator, bias, ring stage and flip-flop have none yet.
+     - Estimated wire loads on every net of every schematic cell but the comparator, and 2 fF on every ring phase. The core is drawn, so its extracted netlist carries its wires.
      - Netlists; pending row ``wire_loads``.
    * - R10
      - One 4 uA diode holds VBP, and the start-up leaker sits in a bad model bin at ss.
      - medium
-     - Not fixed yet.
-     - ``bias_startup`` (rows ``bias_startup``, ``bias_current``).
+     - A native NMOS follower holds VBP and an lvt follower VBPC on about 70 pF of MOS capacitance each, the start-up leaker is 0.55/20 um in a valid bin, and VPED comes from a follower. Settling is 2.0 to 2.4 us. A source switching on still moves VBP by 1.7 to 4.1 mV with the Pelgrom-sized sources, over the 1 mV of the plan.
+     - ``bias_startup`` (rows ``bias_startup``, ``bias_current``, met; it also prints ``vbp_step_mv`` and ``ped_settle_ns``).
    * - R11
      - Devices carried no sizing reasons.
      - low
-     - The residue block, Vernier stage, arbiter and clock-input load give each group its reason. The other cells do not yet.
+     - Every schematic cell but the comparator gives each device or group its reason.
      - Schematics; pending row ``sizing_reasons``.
    * - R12
      - Comparator inputs on C2 and C1 sit in different states between ST2 and SP2.
      - medium
-     - Not fixed yet.
-     - ``ta_gain`` at 10 and 250 ps.
+     - A 9 fF MIM unit on C1 and on C1R corrects the state difference. With the sources and comparators of the column the slope ratio reads 3.94 to 4.01 on the extracted core.
+     - ``ta_gain`` at 10 and 250 ps and ``slope_ratio`` (row ``ta_slope_ratio``, met); ``tdc_ta_core`` row ``core_slope_ratio``.
    * - R13
      - The same-phase residue must sit near a.
      - high
@@ -197,7 +199,7 @@ Review of the first circuits and the revised plan
    * - R14
      - The dither step must be a quarter LSB within 5%, and sweep resolution must reach LSB/20.
      - medium
-     - The dither is the channel of one or two switched nfets on the STOP line: 2.5 ps a step at tt_1v80_27. The sweep bisects to 0.5 ps or LSB/20, whichever is finer.
+     - The dither is the channel of one or two switched nfets on the STOP line. The sweep bisects to 0.5 ps or LSB/20, whichever is finer. The step does not track the LSB within 5%: PWL-driven pair conversions at the converged settings (14:05 to 14:20 on 2026-12-20) read 2.52, 2.06, 3.23 and 3.14 ps a step at tt, ff, ss_1v62_m40 and ss_1v62_125, which is 0.253, 0.269, 0.241 and 0.223 of the LSB estimated as the Vernier step over the gain. Moving the channels to the inverted STOP node tracked no better (0.131 and 0.120 of the Vernier step at tt and ff). Open.
      - ``column`` prints ``dither_lsb`` (row ``dither_step``); ``tests/transfer.test`` (sweep cases).
    * - V1
      - The sweep stopped after three rounds with 3.4 ps brackets open.

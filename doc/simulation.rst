@@ -18,8 +18,8 @@ Column size
      - 616
    * - Residue block
      - 429
-   * - Time amplifier: phase detector 84, core 49, two comparators of 40, bias 15
-     - 228
+   * - Time amplifier: phase detector 133, core 63, two comparators of 40, bias 32 (three of them MOS capacitors)
+     - 308
    * - Counter, five flip-flops of 26
      - 130
    * - STOP samplers, eight arbiters of 13
@@ -27,14 +27,16 @@ Column size
    * - Ring, four stages of 16, and seven clock-input loads of 2
      - 78
    * - Column
-     - 1,585
+     - 1,665
 
 The plan's ceiling is 1,500. The Vernier, arbiters and ring loads came down from 1,450, 248 and
 182 transistors, but the residue block needs 429 against its 250, for the reasons in the failure
 notes on the residue block: every phase needs its own delay and gate, the test mode needs two
 phase selects with their own buffers, and the test tick needs copies of the STOP latch. The
 counter's flip-flop stayed at 26, because no 18-transistor version counted at both cold corners.
-The overrun stands in ``signoff/pending``.
+The phase detector, the core and the bias grew by 80 devices when they were reworked for the
+corners (a bias-tracked reset delay, settled switch gates, Pelgrom-sized sources and decoupled bias
+lines). The overrun stands in ``signoff/pending``.
 
 Co-simulated controller
 -----------------------

@@ -39,6 +39,21 @@ Every figure is from the schematic (no layout is drawn yet) with fixed seeds. Th
 
 The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks.
 
+### Crossed corners
+
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31, the comparator and the amplifier (16-slot ta_gain bench, extracted core) from the runs of 16:16 on 2026-12-20.
+
+| Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Amplifier gain, 10 to 250 ps |
+|---|---|---|---|---|
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.23 | 44.7 ps | fails: two ST2 and SP2 edges, gains 0.5 to 19.6 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.80 | 24.0 ps | 3.59 to 4.03 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 17.35 | 11.0 ps | 3.95 to 4.57 |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.07 | 21.6 ps | 3.79 to 4.11 |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 19.23 (over the 18 row, inside 12 to 20) | 11.0 ps | 3.70 to 4.01 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 3.61 to 3.95 |
+
+The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The misses stand in `signoff/pending` under keys of their own.
+
 ## Using it
 
 The project needs the machine's EDA tools (ngspice 45 with XSPICE and the Icarus bridge, xschem, Icarus Verilog 13), the SKY130 kit in `$PDK_ROOT/sky130A`, Tcl 8.6 with tcllib, and the sign-off command `signoff`. Only a final line of `SIGNOFF PASS` from `signoff run` counts as signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
@@ -48,19 +63,22 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
     make transfer CORNER=tt_1v80_27
     make test
 
-`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference. `make test` builds every netlist and the controller, runs the unit tests, then `signoff run` on each configuration in `signoff/`. `make core` and `make model-sweep` stop with a message until the drawn core and the model exist.
+`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`. `make model-sweep` stops with a message until the model exists.
+
+The schematics of the residue block, the phase detector and the amplifier core are written by scripts in `scripts/` (`residue_schematic.py`, `pd_schematic.py`, `core_schematic.py`), which say so in the schematic; edit the script, then run it from the project root. `scripts/layout_png.py` renders the drawn core as `doc/plots/tdc_ta_core_layout.png`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted to `build/spice/` by `make` |
+| `layout/` | the Magic script that draws the amplifier core |
 | `spice/` | the hand-written levels above them: ring, counter, time amplifier, Vernier, column |
 | `rtl/` | the controller, `tdc_ctrl.sv` |
 | `benches/` | ngspice decks, the controller's co-simulation harness, the column rig, the column bench and the convergence run |
 | `scripts/` | measurement code in Tcl: code arithmetic, transfer analysis and sweep, test-mode and span figures, the controller record reader, the column runs |
-| `tests/` | tcltest files, the controller's Icarus self-check and their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tcltest files, the controller's Icarus self-check and their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the configurations (the column's, and the drawn core's of kind analog), the locked limits and the pending list |
 | `doc/` | the design review, the simulation costs and settings, and the notes on design failures |
 
 ## Simulation time
