@@ -13,7 +13,7 @@ vstop stop_src 0 pulse(0 {vdd} 195n 50p 50p 4n 1u)
 
 .option bypass=0
 .save i(vdd) v(DONE)
-.tran 20p 3.06u 0 2n
+.tran 20p 3.06u 0 1n
 
 .control
 run

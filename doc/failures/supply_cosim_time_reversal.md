@@ -4,4 +4,4 @@
 
 **Cause.** At 75 ns a controller event had been handed to Icarus, and the analog step that followed was rejected and retried from an earlier time. d_cosim cannot take Icarus back in time. The bench ran with bypass on, and the new bias's large gate capacitors made that step fail where the old bias did not.
 
-**Fix.** The bench runs with bypass off, as the timing benches do. The same deck then ran through with no reversal and read 168.4 uA in 525 CPU s. With bypass left on and a largest step of 1 ns it also ran through and read 167.0 uA, so the figure does not hang on the choice.
+**Fix.** The bench runs with bypass off, as the timing benches do, and with a largest step of 1 ns. Bypass off alone cured the first case (168.4 uA, 525 CPU s), but after the phase detector and core rework the reversal came back at 75 ns and 1.075 us with bypass off (16:24). A largest step of 1 ns then ran through with no reversal and read 169.95 uA, and Gear integration at 2 ns read 169.76 uA, so the figure does not hang on the choice (runs of 16:40). Slower control edges (200 ps from the bridges) did not help.
