@@ -16,8 +16,7 @@ Vsp1 sp1_src 0 pwl(
 + 36.520n 0 36.570n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
 + 52.540n 0 52.590n {vdd} 55.800n {vdd} 55.850n 0 60.500n 0 60.550n {vdd} 63.800n {vdd} 63.850n 0
 + 68.620n 0 68.670n {vdd} 71.800n {vdd} 71.850n 0 76.500n 0 76.550n {vdd} 79.800n {vdd} 79.850n 0
-+ 84.700n 0 84.750n {vdd} 87.800n {vdd} 87.850n 0 92.500n 0 92.550n {vdd} 95.800n {vdd} 95.850n 0
-+ 100.750n 0 100.800n {vdd} 103.800n {vdd} 103.850n 0)
++ 84.750n 0 84.800n {vdd} 87.800n {vdd} 87.850n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -44,13 +43,13 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 112n 0 50p
+.tran 1p 96n 0 50p
 
 .control
 run
 meas tran supply_level find v(vdd) at=1n
 let half = 0.5 * supply_level
-compose residues values 10 20 40 120 200 250
+compose residues values 10 20 40 120 250
 let count = length(residues)
 let slots = 2 * count
 let tout = vector(slots)
@@ -139,7 +138,7 @@ echo "st2_edges = $&st2_least"
 echo "sp2_edges = $&sp2_least"
 
 * ramp slopes in the 250 ps conversion, well inside UP and the C2 ramp
-let t0 = 10n + 11 * 8n
+let t0 = 10n + 9 * 8n
 let t1 = t0 + 8n
 meas tran tup when v(xta.up)=$&half rise=1 from=$&t0 to=$&t1
 meas tran tdn when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1

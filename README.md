@@ -39,6 +39,12 @@ Every figure is from the schematic (no layout is drawn yet) with fixed seeds. Th
 
 The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks.
 
+### Drawn core
+
+![Layout of the time-amplifier core](doc/plots/tdc_ta_core_layout.png)
+
+`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 145 fF of wiring and fringe (V1, V1R, V2), about 10 fF of it a unit. The failure note on the core's layout parasitics explains why the extracted gain is still 1 to 4% under the slope ratio.
+
 ### Crossed corners
 
 `make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31, the comparator and the amplifier (16-slot ta_gain bench, extracted core) from the runs of 16:16 on 2026-12-20.
