@@ -194,9 +194,10 @@ in ``signoff/pending`` under ``ci_cost``. ``make column``, ``make testmode`` and
 run it at one corner. The plan's fall-back, a sweep of three codes either side, would save about
 15% and was not enough to matter.
 
-The CI run on a clean clone of commit b843321 (started 11:56 on 2026-12-20, 8 cores, one other
-ngspice run sharing the machine) took 22.5 minutes wall and 147 CPU-minutes (user 146.8, system
-0.6). ``ta_gain``'s four corners and 30 samples are 125 of them, at 200 to 240 CPU seconds a run.
-A second CI run on commit e997adb (started 12:38, with only the convergence run at ff_1v98_m40
-sharing the machine) took 19.4 minutes wall and 125 CPU-minutes. On a 2-core machine the same work
-needs about 65 to 75 minutes wall.
+The CI run on a clean clone of commit 74008b8 (started 17:06 on 2026-12-20, 8 cores) took 28.2
+minutes wall and 183.7 CPU-minutes (user 182.95, system 0.79). ``ta_gain``'s four corners and 30
+samples are 144 of them, at 224 to 287 CPU seconds a run on the extracted core. With six residues
+the same bench made the CI run of 16:33 take 201 CPU-minutes, over the budget, so ``ta_gain`` now
+converts five residues (10, 20, 40, 120 and 250 ps) and holds ARM from the operating point instead
+of waiting 50 ns for the comparators to settle. Counted at two cores, the same CPU time comes to
+about 95 minutes wall, inside CI's 120; that is an estimate, not a run on such a machine.

@@ -15,29 +15,31 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) with fixed seeds. The rows that are not met stand in `signoff/pending` with their figures and reasons.
+Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit b843321, started at 11:56 on 2026-12-20, with an empty HOME. A second CI run on commit e997adb (started 12:38, after the controller change) gave the same figures; the commits after it change documents, the pending list and the convergence bench, which CI does not run. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 74008b8, started at 17:06 on 2026-12-20, with an empty HOME. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps | 4.01 to 4.15, met | ff_1v98_m40 4.02 to 4.15; ss_1v62_125 4.20 at 10 ps and no SP2 from 200 ps; ss_1v62_m40 5.37 at 10 ps and no SP2 from 160 ps | 3.84 to 4.16 | CI run |
-| Gain, residues 300 to 500 ps | 3.99 to 4.03 | ff_1v98_m40 4.01 to 4.04; both ss corners 4.06 to 4.09 at 300 ps and no SP2 at 400 and 500 ps | 3.84 to 4.16 (own row) | CI run |
-| Gain spread, 30 mismatch samples | 1.49% (gain_fit 3.93 to 4.15) | | 1% | CI run |
-| Zero-residue output interval, spread over the run | 0.15 ps | 0.08 ps ff_1v98_m40; void at the ss corners | 0.5 ps (own row) | CI run |
-| Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 12.8 ps | 56.2 ps ss_1v62_125, 14.4 ps ss_1v62_m40, 15.5 ps ff_1v98_m40 | 10 ps (own row) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.63 to 3.92 | ss_1v62_125 3.82 to 4.34, ss_1v62_m40 3.58 to 4.03, ff_1v98_m40 3.81 to 3.99 | 3.84 to 4.16 | CI run |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 3.98 | 3.94 to 4.01 | 3.84 to 4.16 (own row) | CI run |
+| Gain, residues 300 to 500 ps, extracted core | 3.83 to 3.84 | 3.82 to 3.89 | 3.84 to 4.16 (own row) | CI run |
+| Gain spread, 30 mismatch samples, extracted core | 23.6%: four samples give a second edge; the other 26 spread by 1.6% | | 1% | CI run |
+| Zero-residue output interval, and its spread over the run | -1.7 ps, 3.2 ps | -8.2 to -0.2 ps, 1.6 to 4.6 ps | 40 ps, 0.5 ps (own rows) | CI run |
+| Zero-residue output interval over 30 mismatch samples | -252 to +261 ps (1 sigma 144 ps) | | 40 ps (own row) | CI run |
+| Reset delay Trd, extracted core | 128 ps | 112 to 155 ps | 80 to 150 ps (plan) | CI run |
+| Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | 182.9 uA, column and the controller's output buffers | | 300 uA | CI run |
-| Bias settling after a 1 us supply ramp | 0.43 us | 0.29 to 0.62 us | 5 us | CI run |
-| Four ring ticks over one Vernier step | 15.76 | 15.28 to 17.72 | 13.5 to 18 (own row) | CI run |
+| Average supply current, 1 MS/s, 20 ns | 170.0 uA, column and the controller's output buffers | | 300 uA | CI run |
+| Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
+| Four ring ticks over one Vernier step | 15.41 | 14.98 to 17.35 | 13.5 to 18 (own row) | CI run |
+| Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
 | Controller self-check failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
-| Test-mode residue, pair minus same phase, against the tick spacing | 167.4 against 165.1 ps | 253.0 against 253 ps ss_1v62_m40, 127.0 against 125 ps ff_1v98_m40 | | PWL-driven column runs, reltol 1e-4 |
-| Residue offset a, normal and same phase | about 30 ps, 31 ps | | 20 to 50 ps (plan) | PWL-driven column runs, reltol 1e-4 |
-| Dither step | 2.5 ps a step (0.25 LSB at a 10 ps LSB) | | 0.2375 to 0.2625 LSB (own row) | PWL-driven pair conversions, reltol 1e-4 |
-| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33 |
+| Dither step, PWL-driven pair conversions at the converged settings | 2.52 ps | 2.06 ps ff_1v98_m40, 3.23 ps ss_1v62_m40, 3.14 ps ss_1v62_125 | 0.2375 to 0.2625 LSB (own row, read by the column bench) | runs of 14:05 to 14:20 |
+| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
 | Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
 
-The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks.
+The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks. These column runs predate this session's rework of the bias, phase detector and core, and have not been repeated since.
 
 ### Drawn core
 
@@ -89,7 +91,7 @@ The schematics of the residue block, the phase detector and the amplifier core a
 
 ## Simulation time
 
-ngspice evaluates every device at every time point, and each SKY130 MOSFET brings about five equations, so a time point of the whole column (1,585 transistors) costs 50 to 70 ms. The solver settings come from `make convergence` (`doc/simulation.rst`): only trtol 1, reltol 1e-5 and bypass off reproduce the tight reference within 1 ps on the amplifier's intervals and within 0.2 ps on ta_gain's 10 ps step. Measured on this machine at tt_1v80_27:
+ngspice evaluates every device at every time point, and each SKY130 MOSFET brings about five equations, so a time point of the whole column (about 1,665 transistors) costs 50 to 70 ms. The solver settings come from `make convergence` (`doc/simulation.rst`): only trtol 1, reltol 1e-5 and bypass off reproduce the tight reference within 1 ps on the amplifier's intervals and within 0.2 ps on ta_gain's 10 ps step. Measured on this machine at tt_1v80_27:
 
 | Run | Cost | Notes |
 |---|---|---|
@@ -98,11 +100,12 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | 30 ns of the test-mode window, trtol 1, bypass on | 1,296 points, 65 CPU s (1,915 points at ff_1v98_m40) | PWL-driven window deck |
 | column bench span part, bypass on, reltol 1e-3 | 10,219 points, 583 CPU s | column run of 10:51 |
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
-| ta_gain, one corner or sample | 200 to 240 CPU s | CI run |
-| ta_wide, one corner | 96 to 123 CPU s | CI run |
-| ring_vernier, one corner | 176 to 197 CPU s | CI run |
-| whole CI on a clean clone, 8 cores | 20.9 minutes wall, 151 CPU-minutes (user 150.1, system 0.7) | CI run on cbbb9ec, started 13:02, the last before this commit (README only) |
-| the same, earlier | 19.4 minutes wall, 125 CPU-minutes (user 124.8, system 0.5) | CI run on e997adb, started 12:38 |
-| the same, before the controller change | 22.5 minutes wall, 147 CPU-minutes (user 146.8, system 0.6) | CI run on b843321, started 11:56, one more ngspice run sharing the machine |
+| ta_gain, one corner or sample, five residues, extracted core | 224 to 287 CPU s, 144 CPU-minutes for its 34 runs | CI run |
+| ta_wide, one corner | 143 to 175 CPU s | CI run |
+| ring_vernier, one corner | 157 to 189 CPU s | CI run |
+| supply, one 3 us run | 593 CPU s | CI run |
+| whole CI on a clean clone, 8 cores | 28.2 minutes wall, 183.7 CPU-minutes (user 182.95, system 0.79) | CI run on 74008b8, started 17:06, the last before this commit (README, pending reasons and notes only) |
+| the same with six ta_gain residues | 31.7 minutes wall, 201.1 CPU-minutes (user 200.3, system 0.8) | CI run on 7f9c408, started 16:33, with other runs sharing the machine; it failed on the supply bench's time reversal and on a pending entry, both mended |
+| the same before the corner rework | 20.9 minutes wall, 151 CPU-minutes | CI run on cbbb9ec, started 13:02 |
 
 At the converged settings the column bench would cost about 14 CPU-hours a corner, so CI runs it at no corner and its rows stand open; `make column CORNER=...` runs it.
