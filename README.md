@@ -39,7 +39,7 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
 | Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
 
-The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks. These column runs predate this session's rework of the bias, phase detector and core, and have not been repeated since.
+The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks. These column runs predate the rework of the bias, phase detector and core, and have not been repeated since.
 
 ### Drawn core
 
