@@ -3,18 +3,20 @@ drc off
 snap internal
 load tdc_ta_core -silent
 
-# coordinates in um, snapped to the 5 nm grid
-proc rect {layer x1 y1 x2 y2} {
+# box in um, snapped to the 5 nm grid
+proc grid_box {x1 y1 x2 y2} {
     set grid {}
     foreach v [list $x1 $y1 $x2 $y2] {lappend grid [expr {round($v * 200.0)}]}
     box {*}$grid
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    grid_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    set grid {}
-    foreach v [list $x1 $y1 $x2 $y2] {lappend grid [expr {round($v * 200.0)}]}
-    box {*}$grid
+    grid_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -77,6 +79,38 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# tap strip from x1 to x2 at height y: n-type for a VDD body, p-type for VSS
+proc tap_strip {body x1 x2 y} {
+    if {$body eq "VDD"} {set diff nsubdiff; set contact nsubdiffcont} else {set diff psubdiff; set contact psubdiffcont}
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+}
+
+# the y of a row placed over row t, whose gate tracks number gates
+proc above {t gates margin} {
+    expr {[dict get $t top] + 1.3 + $gates * 0.8 + $margin}
+}
+
+# one finger of each leg in the given order, D a dummy with every terminal on VDD;
+# % in the gate, source or drain stands for the leg's number
+proc legs {order prefix kind w l nf gate source drain} {
+    set devices {}
+    set i 0
+    foreach leg $order {
+        if {$leg eq "D"} {
+            lappend devices [list ${prefix}D$i $kind $w $l $nf VDD VDD VDD]
+        } else {
+            lappend devices [list $prefix$leg.$i $kind $w $l $nf [string map [list % $leg] $gate] \
+                [string map [list % $leg] $source] [string map [list % $leg] $drain]]
+        }
+        incr i
+    }
+    return $devices
 }
 
 # widen the x extent of a net's track
@@ -151,21 +185,12 @@ proc row {x0 y devices sd_nets gate_nets body {gap 0.6}} {
         rect metal2 [expr {$left - 0.16}] [expr {$ty - 0.15}] [expr {$right + 0.16}] [expr {$ty + 0.15}]
         dict set tracks span:$net [list $left $right]
     }
-    # body tap strip under the gate tracks, joined to the body net's track at the left end
+    # body tap strips under the gate tracks and over the source-drain tracks, so that no
+    # diffusion is 15 um from a tap, joined to the body net's track at the left end
     set y_tap [expr {$y - 1.3 - [llength $gate_nets] * $track_pitch - 0.2}]
-    if {$body eq "VDD"} {set diff nsubdiff; set contact nsubdiffcont} else {set diff psubdiff; set contact psubdiffcont}
-    rect $diff [expr {$x0 - 1.4}] [expr {$y_tap - 0.25}] $x1 [expr {$y_tap + 0.25}]
-    rect $contact [expr {$x0 - 1.2}] [expr {$y_tap - 0.085}] [expr {$x1 - 0.2}] [expr {$y_tap + 0.085}]
-    rect locali [expr {$x0 - 1.3}] [expr {$y_tap - 0.085}] [expr {$x1 - 0.1}] [expr {$y_tap + 0.085}]
-    rect viali [expr {$x0 - 1.2}] [expr {$y_tap - 0.085}] [expr {$x1 - 0.2}] [expr {$y_tap + 0.085}]
-    rect metal1 [expr {$x0 - 1.3}] [expr {$y_tap - 0.15}] [expr {$x1 - 0.1}] [expr {$y_tap + 0.15}]
-    # and a second strip over the source-drain tracks, so that no diffusion is 15 um from a tap
     set y_cap [expr {$y + $height + 0.8 + [llength $sd_nets] * $track_pitch + 0.2}]
-    rect $diff [expr {$x0 - 1.4}] [expr {$y_cap - 0.25}] $x1 [expr {$y_cap + 0.25}]
-    rect $contact [expr {$x0 - 1.2}] [expr {$y_cap - 0.085}] [expr {$x1 - 0.2}] [expr {$y_cap + 0.085}]
-    rect locali [expr {$x0 - 1.3}] [expr {$y_cap - 0.085}] [expr {$x1 - 0.1}] [expr {$y_cap + 0.085}]
-    rect viali [expr {$x0 - 1.2}] [expr {$y_cap - 0.085}] [expr {$x1 - 0.2}] [expr {$y_cap + 0.085}]
-    rect metal1 [expr {$x0 - 1.3}] [expr {$y_cap - 0.15}] [expr {$x1 - 0.1}] [expr {$y_cap + 0.15}]
+    tap_strip $body [expr {$x0 - 1.4}] $x1 $y_tap
+    tap_strip $body [expr {$x0 - 1.4}] $x1 $y_cap
     set tb [dict get $tracks $body]
     rect metal1 [expr {$x0 - 1.3}] [expr {$y_tap - 0.15}] [expr {$x0 - 0.98}] [expr {$y_cap + 0.15}]
     via1 [expr {$x0 - 1.14}] $tb
@@ -181,31 +206,10 @@ set order {D 1 2 3 1 2 3 3 2 1 3 2 1 D}
 
 # source fingers of the three legs, interdigitated with a dummy at each end; each 28/2 um
 # finger is drawn as two 14 um halves, so that no diffusion lies 15 um from a tap
-set srcrow {}
-set i 0
-foreach leg $order {
-    if {$leg eq "D"} {
-        lappend srcrow [list MSD$i plvt 14 2 2 VDD VDD VDD]
-    } else {
-        lappend srcrow [list MS$leg.$i plvt 14 2 2 VBP VDD S$leg]
-    }
-    incr i
-}
-set r [row $x0 8.0 $srcrow {VDD S1 S2 S3} {VDD VBP} VDD]
+set r [row $x0 8.0 [legs $order MS plvt 14 2 2 VBP VDD S%] {VDD S1 S2 S3} {VDD VBP} VDD]
 
 # cascode fingers in the same order
-set crow {}
-set i 0
-foreach leg $order {
-    if {$leg eq "D"} {
-        lappend crow [list MCD$i plvt 4 0.35 1 VDD VDD VDD]
-    } else {
-        lappend crow [list MC$leg.$i plvt 4 0.35 1 VBPC S$leg X$leg]
-    }
-    incr i
-}
-set y_cascode [expr {[dict get $r top] + 1.3 + 2 * 0.8 + 1.5}]
-set c [row $x0 $y_cascode $crow {VDD S1 S2 S3 X1 X2 X3} {VDD VBPC} VDD]
+set c [row $x0 [above $r 2 1.5] [legs $order MC plvt 4 0.35 1 VBPC S% X%] {VDD S1 S2 S3 X1 X2 X3} {VDD VBPC} VDD]
 
 # reset phases: the PMOS and NMOS rows hold the gates in one order, so each net runs short
 set prow {
@@ -221,7 +225,7 @@ set prow {
     {MPPb p 1.68 0.15 1 f5 p_p PED_PHASE}
 }
 set logic_gates {FRST f1 f2 f3 f4 f5 frstb}
-set y_logic [expr {[dict get $c top] + 1.3 + [llength $logic_gates] * 0.8 + 1.5}]
+set y_logic [above $c [llength $logic_gates] 1.5]
 set p [row $x0 $y_logic $prow {VDD frstb f1 f2 f3 f4 f5 p_g p_p GND_PHASE PED_PHASE} $logic_gates VDD]
 set x_well [expr {max([dict get $r x1], [dict get $c x1], [dict get $p x1]) + 1.0}]
 rect nwell 69.0 [expr {[dict get $r bottom] - 0.3}] $x_well [expr {[dict get $p top] + 0.5}]
@@ -238,7 +242,7 @@ set lrow {
     {MNPa n 0.42 0.15 1 frstb VSS PED_PHASE}
     {MNPb n 0.42 0.15 1 f5 VSS PED_PHASE}
 }
-set y_l [expr {[dict get $p top] + 1.3 + [llength $logic_gates] * 0.8 + 2.5}]
+set y_l [above $p [llength $logic_gates] 2.5]
 set l [row $x0 $y_l $lrow {VSS frstb f1 f2 f3 f4 f5 GND_PHASE PED_PHASE} $logic_gates VSS]
 
 # pedestal and ground switches, dump enables, and the comparator-input dummies on C2
@@ -262,7 +266,7 @@ set nrow {
     {MA3 n 4 0.15 1 ARM VSS K3}
 }
 set n_gates {GND_PHASE PED_PHASE FRST VSS V2 ARM}
-set y_n [expr {[dict get $l top] + 1.3 + [llength $n_gates] * 0.8 + 1.5}]
+set y_n [above $l [llength $n_gates] 1.5]
 set n [row $x0 $y_n $nrow {V1 space1 V1R space2 V2 space3 VPED VSS VDD K1 K2 K3} $n_gates VSS]
 
 set srow {
@@ -279,7 +283,7 @@ set srow {
     {MK3 plvt 4 0.35 4 RUN X3 K3}
 }
 set s_gates {VDD UPB UP DNB DN RUNB RUN V2}
-set y_switch [expr {[dict get $n top] + 1.3 + [llength $s_gates] * 0.8 + 1.0}]
+set y_switch [above $n [llength $s_gates] 1.0]
 set s [row $x0 $y_switch $srow {V1 space1 V1R space2 V2 space3 X1 X2 X3 K1 K2 K3 VDD VSS} $s_gates VDD]
 set y_top [expr {[dict get $s top] + 1.0}]
 rect nwell 69.0 [expr {[dict get $s bottom] - 0.3}] [expr {[dict get $s x1] + 1.0}] $y_top
@@ -368,7 +372,7 @@ for {set row 0} {$row < 3} {incr row} {
         set kind [lindex $plan $row $column]
         set x [expr {$column * $pitch_x}]
         set y [expr {$ya + $row * $pitch_y}]
-        box ${x}um ${y}um ${x}um ${y}um
+        grid_box $x $y $x $y
         incr unit
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cap$unit w 6.9 l 6.9 nx 1 ny 1
         if {$column < $columns - 1} {
@@ -411,7 +415,7 @@ foreach kind {1 R 2} {
 # trim capacitors on C1 and C1R under the array, bottom plates on the sheet
 foreach {name net x} {trim1 V1 62.0 trim2 V1R 52.0} {
     set y [expr {$ya - 4.0}]
-    box [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
+    grid_box $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 2 l 2 nx 1 ny 1
     rect metal3 $x [expr {$y + 2.0}] [expr {$x + 3.86}] $ya
     set kind [expr {$net eq "V1" ? 1 : "R"}]
@@ -421,7 +425,7 @@ foreach {name net x} {trim1 V1 62.0 trim2 V1R 52.0} {
 # decoupling of VBP and VBPC to VDD, right of the spines
 set x_dec [expr {$x_end + 4.0}]
 foreach {name net y} {decouple_vbp VBP 8.0 decouple_vbpc VBPC 34.0} {
-    box [expr {round($x_dec * 200)}] [expr {round($y * 200)}] [expr {round($x_dec * 200)}] [expr {round($y * 200)}]
+    grid_box $x_dec $y $x_dec $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22 nx 1 ny 1
     # top plate to its spine at mid-height
     set ym [expr {$y + 11.0}]
