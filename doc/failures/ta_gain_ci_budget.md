@@ -4,4 +4,4 @@
 
 **Cause.** Every bench now simulates the extracted core, the reworked phase detector and core are larger, and the bench had waited 50 ns after ARM for the comparators before its first slot, all at a 50 ps largest step.
 
-**Fix.** ARM is high from the operating point, so the comparators have settled at the start and the first slot begins at 10 ns, and the bench converts five residues (10, 20, 40, 120 and 250 ps) in place of eight. The solver settings are unchanged. The CI run on 37f200e then took 166.8 CPU-minutes, with ta_gain at 224 to 287 CPU seconds a run.
+**Fix.** ARM is high from the operating point, so the comparators have settled at the start and the first slot begins at 10 ns, and the bench converts five residues (10, 20, 40, 120 and 250 ps) in place of eight. The solver settings are unchanged. The CI run on 37f200e then took 166.8 CPU-minutes, with ta_gain at 200 to 290 CPU seconds a run (132 CPU-minutes for its 34 runs).
