@@ -195,8 +195,9 @@ run it at one corner. The plan's fall-back, a sweep of three codes either side, 
 15% and was not enough to matter.
 
 The CI run on a clean clone of commit 74008b8 (started 17:06 on 2026-12-20, 8 cores) took 28.2
-minutes wall and 183.7 CPU-minutes (user 182.95, system 0.79), and the run on 37f200e (started
-17:37, the same code) took 25.2 minutes wall and 166.8 CPU-minutes. ``ta_gain``'s four corners and 30
+minutes wall and 183.7 CPU-minutes (user 182.95, system 0.79), the run on 37f200e (started
+17:37, the same code) took 25.2 minutes wall and 166.8 CPU-minutes, and the run on fb53455 (started
+18:07, the same geometry) took 26.1 minutes wall and 174.7 CPU-minutes. ``ta_gain``'s four corners and 30
 samples are 144 of them, at 224 to 287 CPU seconds a run on the extracted core. With six residues
 the same bench made the CI run of 16:33 take 201 CPU-minutes, over the budget, so ``ta_gain`` now
 converts five residues (10, 20, 40, 120 and 250 ps) and holds ARM from the operating point instead

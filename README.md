@@ -104,7 +104,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | ta_wide, one corner | 143 to 175 CPU s | CI run |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run |
 | supply, one 3 us run | 593 CPU s | CI run |
-| whole CI on a clean clone, 8 cores | 25.2 minutes wall, 166.8 CPU-minutes (user 166.07, system 0.72) | CI run on 37f200e, started 17:37, the last before this commit (README only) |
+| whole CI on a clean clone, 8 cores | 26.1 minutes wall, 174.7 CPU-minutes (user 173.9, system 0.8) | CI run on fb53455, started 18:07, the last before this commit (README and notes only) |
+| the same, before the layout script's refactor | 25.2 minutes wall, 166.8 CPU-minutes (user 166.07, system 0.72) | CI run on 37f200e, started 17:37 |
 | the same, one commit earlier in code | 28.2 minutes wall, 183.7 CPU-minutes (user 182.95, system 0.79) | CI run on 74008b8, started 17:06, with another run sharing the machine for its first minutes |
 | the same with six ta_gain residues | 31.7 minutes wall, 201.1 CPU-minutes (user 200.3, system 0.8) | CI run on 7f9c408, started 16:33, with other runs sharing the machine; it failed on the supply bench's time reversal and on a pending entry, both mended |
 | the same before the corner rework | 20.9 minutes wall, 151 CPU-minutes | CI run on cbbb9ec, started 13:02 |
