@@ -4,19 +4,22 @@ Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
 * ARM is high from the operating point, so the comparators, which need up to 50 ns after an
-* enable edge at ss_1v62_m40, have settled before the first slot.
-* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
-* residue later. Odd slots convert 10 to 250 ps, and each follows a slot at zero residue.
-Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
+* enable edge at ss_1v62_m40, have settled before the first slot. FRST lasts 20 ns, two clock
+* cycles as the controller gives it, because the core's ground and pedestal phases take about
+* 2.5 ns and C1 and C1R then settle to VPED over several more.
+* Slot j starts at 10 ns + 29 ns*j with FRST high for its first 20 ns. ST1 rises 23 ns into the
+* slot and SP1 one residue later. Slot 0 starts from the operating point and is not measured.
+* Even slots from 2 on convert 10 to 250 ps, and each follows a slot at zero residue.
+Vfrst frst_src 0 pulse({vdd} 0 30.0n 50p 50p 8.95n 29.0n)
 Varm arm_src 0 {vdd}
-Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
+Vst1 st1_src 0 pulse(0 {vdd} 33.0n 50p 50p 3.25n 29.0n)
 Vsp1 sp1_src 0 pwl(
-+ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
-+ 20.510n 0 20.560n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
-+ 36.520n 0 36.570n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
-+ 52.540n 0 52.590n {vdd} 55.800n {vdd} 55.850n 0 60.500n 0 60.550n {vdd} 63.800n {vdd} 63.850n 0
-+ 68.620n 0 68.670n {vdd} 71.800n {vdd} 71.850n 0 76.500n 0 76.550n {vdd} 79.800n {vdd} 79.850n 0
-+ 84.750n 0 84.800n {vdd} 87.800n {vdd} 87.850n 0)
++ 0 0 33.000n 0 33.050n {vdd} 36.300n {vdd} 36.350n 0
++ 62.000n 0 62.050n {vdd} 65.300n {vdd} 65.350n 0 91.010n 0 91.060n {vdd} 94.300n {vdd} 94.350n 0
++ 120.000n 0 120.050n {vdd} 123.300n {vdd} 123.350n 0 149.020n 0 149.070n {vdd} 152.300n {vdd} 152.350n 0
++ 178.000n 0 178.050n {vdd} 181.300n {vdd} 181.350n 0 207.040n 0 207.090n {vdd} 210.300n {vdd} 210.350n 0
++ 236.000n 0 236.050n {vdd} 239.300n {vdd} 239.350n 0 265.120n 0 265.170n {vdd} 268.300n {vdd} 268.350n 0
++ 294.000n 0 294.050n {vdd} 297.300n {vdd} 297.350n 0 323.250n 0 323.300n {vdd} 326.300n {vdd} 326.350n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -43,7 +46,7 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 96n 0 50p
+.tran 1p 333n 0 50p
 
 .control
 run
@@ -66,8 +69,8 @@ let times = time[1,points-1]
 
 let j = 0
 while j < slots
-  let t0 = 10n + j * 8n
-  let t1 = t0 + 8n + 4n * (j eq (slots - 1))
+  let t0 = 39n + j * 29n
+  let t1 = t0 + 29n + 4n * (j eq (slots - 1))
   meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
   let tout[j] = tsp2 - tst2
@@ -100,8 +103,8 @@ echo "gain_fit = $&fit"
 * reset delay Trd, the width of DN in the zero-residue conversions
 let k = 0
 while k < count
-  let t0 = 10n + 2 * k * 8n
-  let t1 = t0 + 8n
+  let t0 = 39n + 2 * k * 29n
+  let t1 = t0 + 29n
   meas tran tdn_rise when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tdn_fall when v(xta.dn)=$&half fall=1 from=$&t0 to=$&t1
   let trd_ps = (tdn_fall - tdn_rise) * 1e12
@@ -138,8 +141,8 @@ echo "st2_edges = $&st2_least"
 echo "sp2_edges = $&sp2_least"
 
 * ramp slopes in the 250 ps conversion, well inside UP and the C2 ramp
-let t0 = 10n + 9 * 8n
-let t1 = t0 + 8n
+let t0 = 39n + 9 * 29n
+let t1 = t0 + 29n
 meas tran tup when v(xta.up)=$&half rise=1 from=$&t0 to=$&t1
 meas tran tdn when v(xta.dn)=$&half rise=1 from=$&t0 to=$&t1
 let ta = tup + 50p

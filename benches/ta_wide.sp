@@ -4,17 +4,20 @@ Vdd vdd 0 {vdd}
 
 * edges through source resistance and kit buffers
 * ARM is high from the operating point, so the comparators, which need up to 50 ns after an
-* enable edge at ss_1v62_m40, have settled before the first slot.
-* Slot j starts at 10 ns + 8 ns*j with 1.5 ns of FRST; ST1 rises 2.5 ns into the slot and SP1 one
-* residue later. Odd slots convert 300 to 500 ps, and each follows a slot at zero residue.
-Vfrst frst_src 0 pulse({vdd} 0 11.5n 50p 50p 6.4n 8n)
+* enable edge at ss_1v62_m40, have settled before the first slot. FRST lasts 20 ns, two clock
+* cycles as the controller gives it, because the core's ground and pedestal phases take about
+* 2.5 ns and C1 and C1R then settle to VPED over several more.
+* Slot j starts at 10 ns + 29 ns*j with FRST high for its first 20 ns. ST1 rises 23 ns into the
+* slot and SP1 one residue later. Slot 0 starts from the operating point and is not measured.
+* Even slots from 2 on convert 300 to 500 ps, and each follows a slot at zero residue.
+Vfrst frst_src 0 pulse({vdd} 0 30.0n 50p 50p 8.95n 29.0n)
 Varm arm_src 0 {vdd}
-Vst1 st1_src 0 pulse(0 {vdd} 12.5n 50p 50p 3.25n 8n)
+Vst1 st1_src 0 pulse(0 {vdd} 33.0n 50p 50p 3.25n 29.0n)
 Vsp1 sp1_src 0 pwl(
-+ 0 0 12.500n 0 12.550n {vdd} 15.800n {vdd} 15.850n 0
-+ 20.800n 0 20.850n {vdd} 23.800n {vdd} 23.850n 0 28.500n 0 28.550n {vdd} 31.800n {vdd} 31.850n 0
-+ 36.900n 0 36.950n {vdd} 39.800n {vdd} 39.850n 0 44.500n 0 44.550n {vdd} 47.800n {vdd} 47.850n 0
-+ 53.000n 0 53.050n {vdd} 55.800n {vdd} 55.850n 0)
++ 0 0 33.000n 0 33.050n {vdd} 36.300n {vdd} 36.350n 0
++ 62.000n 0 62.050n {vdd} 65.300n {vdd} 65.350n 0 91.300n 0 91.350n {vdd} 94.300n {vdd} 94.350n 0
++ 120.000n 0 120.050n {vdd} 123.300n {vdd} 123.350n 0 149.400n 0 149.450n {vdd} 152.300n {vdd} 152.350n 0
++ 178.000n 0 178.050n {vdd} 181.300n {vdd} 181.350n 0 207.500n 0 207.550n {vdd} 210.300n {vdd} 210.350n 0)
 
 Rfrst frst_src frst_r 200
 Rarm arm_src arm_r 200
@@ -41,7 +44,7 @@ xvs2 vdd 0 slow1 fast1 slow2 fast2 slowb2 tdc_vernier_stage
 .include $ROOT/benches/timing_options.sp
 
 .save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
-.tran 1p 64n 0 50p
+.tran 1p 217n 0 50p
 
 .control
 run
@@ -64,8 +67,8 @@ let times = time[1,points-1]
 
 let j = 0
 while j < slots
-  let t0 = 10n + j * 8n
-  let t1 = t0 + 8n + 4n * (j eq (slots - 1))
+  let t0 = 39n + j * 29n
+  let t1 = t0 + 29n + 4n * (j eq (slots - 1))
   meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
   let tout[j] = tsp2 - tst2

@@ -72,4 +72,6 @@ if P['trim'] != '0':
     side = P['trim']
     s.mim('CT1', 'V1', 'VSS', side, side, why='9 fF: between ST2 and SP2 the comparator input on C2 conducts and the one on C1 does not')
     s.mim('CT2', 'V1R', 'VSS', side, side)
+    s.group('trim on C2')
+    s.mim('CT3', 'V2', 'VSS', '3', '3', why='about 20 fF: sets the extracted gain, 2% under four without it')
 s.save(sys.argv[1] if len(sys.argv) > 1 else 'xschem/tdc_ta_core.sch', 'scripts/core_schematic.py')
