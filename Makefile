@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode column convergence crossed core model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column convergence crossed core flow model-sweep unit signoff test clean
 
 all: netlists rtl core
 
@@ -53,6 +53,10 @@ build/layout/tdc_ta_core.gds: layout/tdc_ta_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no layout; see build/layout/magic.log"; exit 1; }
+
+# the controller through the kit's OpenROAD flow, with slack at the slow and fast corners
+flow:
+	tclsh benches/flow.tcl
 
 model-sweep:
 	@echo "make model-sweep: the real-number model is not built yet (see signoff/pending)"; exit 1

@@ -48,6 +48,7 @@ module tdc_ctrl (
   localparam int TmLastStep   = 37;
   localparam logic [7:0] KqReset = 8'd64;
   localparam int ArmLead      = 2;
+  localparam int CodeCycles   = 4;
 
 `ifdef COSIM
   logic [63:0] KQ;
@@ -147,6 +148,7 @@ module tdc_ctrl (
   logic [5:0] step;
   logic       waiting, captured, compute, show_fine;
   logic       tm_request;
+  logic [CodeCycles-2:0] settling;
 
   logic [16:0] n_frozen;
   logic [2:0]  p_frozen, p_stop;
@@ -173,6 +175,7 @@ module tdc_ctrl (
       compute    <= 1'b0;
       show_fine  <= 1'b0;
       tm_request <= 1'b0;
+      settling   <= '0;
       ARM        <= 1'b0;
       FRST       <= 1'b0;
       TM         <= 1'b0;
@@ -192,8 +195,9 @@ module tdc_ctrl (
       p_stop     <= '0;
       fine_held  <= '0;
     end else begin
-      VALID   <= 1'b0;
-      compute <= 1'b0;
+      VALID    <= 1'b0;
+      compute  <= settling[CodeCycles-2];
+      settling <= settling << 1;
       show_fine <= 1'b0;
       if (mode_rise)
         tm_request <= 1'b1;
@@ -235,7 +239,7 @@ module tdc_ctrl (
             waiting   <= 1'b0;
             captured  <= 1'b1;
             ARM       <= 1'b0;
-            compute   <= 1'b1;
+            settling[0] <= 1'b1;
             n_frozen  <= ticks_now;
             p_frozen  <= phase_frozen;
             p_stop    <= phase_stop;
@@ -356,6 +360,10 @@ module tdc_ctrl (
     end
 
   // code arithmetic
+
+  // The arithmetic below takes about 27 ns at the slow corner, so CODE and CRS
+  // load CodeCycles cycles after capture. The constraints declare the same
+  // multicycle path, from n_frozen, p_frozen, p_stop, fine_held, KQ and F0Q.
 
   logic [6:0]  weight [8];
   logic [9:0]  prefix [9];
