@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode column convergence crossed core flow model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column convergence crossed core flow model model-sweep unit signoff test clean
 
 all: netlists rtl core
 
@@ -58,11 +58,17 @@ build/layout/tdc_ta_core.gds: layout/tdc_ta_core.tcl
 flow:
 	tclsh benches/flow.tcl
 
-model-sweep:
-	@echo "make model-sweep: the real-number model is not built yet (see signoff/pending)"; exit 1
+# block runs at one corner, then the model's full-range transfer and INL
+model-sweep: all
+	signoff sim $(CONFIG) model_sweep --corner $(CORNER) -D model_corners=$(CORNER)
+
+# block runs at one corner, the model's points of the typical sweep, and as many on transistors
+POINTS ?= 20
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) -D model_corners=$(CORNER) -D model_points=$(POINTS)
 
 # the project's tests: unit tests, then sign-off of every configuration (its logic bench runs the controller self-check)
-unit: build/rtl/ctrl_tb.vvp
+unit: build/rtl/ctrl_tb.vvp build/model/sweep_tb.vvp
 	tclsh tests/run.tcl
 
 signoff: all
