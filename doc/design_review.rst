@@ -27,7 +27,7 @@ Plan review
      - C2 and C1R start together on DN (a latch in ``tdc_ta_core`` holds C2's source on after DN
        ends), and the comparator outputs pass only once the phase detector's reset has fired (OPEN).
      - ``ta_gain`` prints ``st2_edges`` and ``sp2_edges`` (one each) for residues to 500 ps, at every
-       corner (row ``ta_edges``).
+       corner (rows ``ta_edges_st2`` and ``ta_edges_sp2``).
    * - DR2
      - Unequal parasitics on C1 and C2 set the gain to 3.65 to 3.81.
      - high
@@ -111,8 +111,8 @@ Second review
        idle low; outputs pass only after OPEN.
      - ``ta_gain`` prints ``tout0_ps`` (the ST2-to-SP2 offset at zero residue), bounded to one Vernier
        step at every corner (row ``ta_tout0``) and over the 30 mismatch samples (row
-       ``ta_tout0_mismatch``, open: 93 ps at 1 sigma in the CI run of 11:56, which at the ramp's
-       slope is about 23 mV of offset between the two comparators).
+       ``ta_tout0_mismatch``, open: 135 ps at 1 sigma on the extracted core in the run of 20:35,
+       which at the C2 ramp's slope is about 27 mV of offset between the two comparators).
 
 Review of the first circuits and the revised plan
 -------------------------------------------------
@@ -134,8 +134,8 @@ Review of the first circuits and the revised plan
    * - R1
      - FRST dumps C1 and C1R into VPED, so VPED carries the last residue into the next conversion.
      - high
-     - FRST resets C1 and C1R in two phases, to ground and then to VPED, so the charge taken from VPED no longer depends on the residue. The bias drives VPED from a follower and comes back within 0.1 mV 28 to 38 ns after a 400 fF dump from 1 V. The zero-residue interval still drifts by 0.4 to 0.9 ps on the schematic and by 1.6 to 4.6 ps on the extracted core (see the failure note on the core's layout parasitics).
-     - ``ta_gain`` follows every residue with a zero-residue conversion and prints ``tout0_drift_ps`` (row ``ta_zero_drift``, open); ``bias_startup`` prints ``ped_settle_ns``.
+     - FRST resets C1 and C1R in two phases, to ground and then to VPED, so the charge taken from VPED no longer depends on the residue. The bias drives VPED from a follower and comes back within 0.1 mV 28 to 38 ns after a 400 fF dump from 1 V. The drift of 1.6 to 4.6 ps that ta_gain once read on the extracted core came from the bench's own 1.5 ns reset, too short for the pedestal phase (failure note on ta_gain's short reset). With FRST held for the controller's 20 ns, it reads 0.01 to 0.13 ps over the four corners.
+     - ``ta_gain`` follows every residue with a zero-residue conversion and prints ``tout0_drift_ps`` (row ``ta_zero_drift``, met); ``bias_startup`` prints ``ped_settle_ns``.
    * - R2
      - The comparator is a folded cascode, not complementary pairs summed into a common-source stage.
      - high
@@ -189,7 +189,7 @@ Review of the first circuits and the revised plan
    * - R12
      - Comparator inputs on C2 and C1 sit in different states between ST2 and SP2.
      - medium
-     - A 9 fF MIM unit on C1 and on C1R corrects the state difference. With the sources and comparators of the column the slope ratio reads 3.94 to 4.01 on the extracted core.
+     - A 9 fF MIM unit on C1 and on C1R corrects the state difference. A 20 fF unit on C2 then sets the extracted gain, which read 2% under four without it. With the sources and comparators of the column the slope ratio reads 4.00 to 4.06 on the extracted core.
      - ``ta_gain`` at 10 and 250 ps and ``slope_ratio`` (row ``ta_slope_ratio``, met); ``tdc_ta_core`` row ``core_slope_ratio``.
    * - R13
      - The same-phase residue must sit near a.

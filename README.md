@@ -21,12 +21,12 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.63 to 3.92 | ss_1v62_125 3.82 to 4.34, ss_1v62_m40 3.58 to 4.03, ff_1v98_m40 3.81 to 3.99 | 3.84 to 4.16 | CI run |
-| Slope ratio of C1 against C2 in the amplifier, extracted core | 3.98 | 3.94 to 4.01 | 3.84 to 4.16 (own row) | CI run |
-| Gain, residues 300 to 500 ps, extracted core | 3.83 to 3.84 | 3.82 to 3.89 | 3.84 to 4.16 (own row) | CI run |
-| Gain spread, 30 mismatch samples, extracted core | 23.6%: four samples give a second edge; the other 26 spread by 1.6% | | 1% | CI run |
-| Zero-residue output interval, and its spread over the run | -1.7 ps, 3.2 ps | -8.2 to -0.2 ps, 1.6 to 4.6 ps | 40 ps, 0.5 ps (own rows) | CI run |
-| Zero-residue output interval over 30 mismatch samples | -252 to +261 ps (1 sigma 144 ps) | | 40 ps (own row) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.943 to 3.964 | ss_1v62_125 3.942 to 4.105, ss_1v62_m40 3.993 to 4.018, ff_1v98_m40 3.885 to 3.975 | 3.84 to 4.16 | runs of 20:26 |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.03 | 4.00 to 4.04 | 3.84 to 4.16 (own row) | runs of 20:26 |
+| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.887 to 3.929, ss_1v62_m40 3.977 to 3.987 | 3.84 to 4.16 (own row, slow corners) | runs of 20:26 |
+| Gain spread, 30 mismatch samples, extracted core | 0.61% | | 1% | run of 20:35 |
+| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.01 to 0.1 ps | 40 ps, 0.5 ps (own rows) | runs of 20:26 |
+| Zero-residue output interval over 30 mismatch samples | -267 to +318 ps (1 sigma 135 ps) | | 40 ps (own row) | run of 20:35 |
 | Reset delay Trd, extracted core | 128 ps | 112 to 155 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
@@ -45,7 +45,17 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 ![Layout of the time-amplifier core](doc/plots/tdc_ta_core_layout.png)
 
-`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 145 fF of wiring and fringe (V1, V1R, V2), about 10 fF of it a unit. The failure note on the core's layout parasitics explains why the extracted gain is still 1 to 4% under the slope ratio.
+`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 145 fF of wiring and fringe (V1, V1R, V2), about 10 fF of it a unit. Under the array sit two 2 um trim units on C1 and C1R (about 9 fF each, for the comparator inputs' state between ST2 and SP2) and a 3 um unit on C2 (about 20 fF), which sets the extracted gain: without it the gain read 2% under four at tt_1v80_27 and ff_1v98_m40 (runs of 20:18). The failure notes on the core's layout parasitics and on ta_gain's short reset tell how the extracted gain came to agree with the slope ratio.
+
+### Model
+
+`model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
+
+The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 the ring freezes nine ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
+
+### Controller through the flow
+
+`make flow` (the `flow` bench, `benches/flow.tcl`) runs the kit's stock OpenROAD flow on `tdc_ctrl` at 100 MHz with the slow and fast Liberty (`flow/config.mk`, `flow/constraint.sdc`) and times the final netlist with its extracted parasitics, one corner at a time, with a 5% derate. In the run of 21:02 the route was clean, setup slack was +0.45 ns at the slow corner and +6.55 ns at the fast one, and hold slack +0.59 and +0.14 ns. The code arithmetic needed 27 ns at the slow corner, so CODE and CRS now load four cycles after capture, under a multicycle constraint. The controller came out at 2,307 cells on 22,200 um2. The flow estimates its power at 2.17 mW at typical with one net in ten toggling each cycle: its 195 flip-flops are clocked every cycle with no gating, against the 60 uA that the plan gives it. That estimate is not part of the supply figure, which covers the column and the controller's output buffers (`signoff/pending`, supply_controller).
 
 ### Crossed corners
 
@@ -64,14 +74,14 @@ The counter and the Vernier's monotonicity hold at all six, and the comparator g
 
 ## Using it
 
-The project needs the machine's EDA tools (ngspice 45 with XSPICE and the Icarus bridge, xschem, Icarus Verilog 13), the SKY130 kit in `$PDK_ROOT/sky130A`, Tcl 8.6 with tcllib, and the sign-off command `signoff`. Only a final line of `SIGNOFF PASS` from `signoff run` counts as signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
+The project needs the machine's EDA tools (ngspice 45 with XSPICE and the Icarus bridge, xschem, Icarus Verilog 13, Magic, Netgen, KLayout, and OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`), the SKY130 kit in `$PDK_ROOT/sky130A`, Tcl 8.6 with tcllib, and the sign-off command `signoff`. Only a final line of `SIGNOFF PASS` from `signoff run` counts as signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 The main job, a transfer sweep across one coarse boundary at typical, and the tests:
 
     make transfer CORNER=tt_1v80_27
     make test
 
-`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`. `make model-sweep` stops with a message until the model exists.
+`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make flow` takes the controller through the OpenROAD flow. `make model CORNER=... POINTS=N` runs the model's block runs, 20 model points and N transistor points, and `make model-sweep CORNER=...` the model's full-range transfer and INL. `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 
 The schematics of the residue block, the phase detector and the amplifier core are written by scripts in `scripts/` (`residue_schematic.py`, `pd_schematic.py`, `core_schematic.py`), which say so in the schematic; edit the script, then run it from the project root. `scripts/layout_png.py` renders the drawn core as `doc/plots/tdc_ta_core_layout.png`.
 
@@ -83,11 +93,13 @@ The schematics of the residue block, the phase detector and the amplifier core a
 | `layout/` | the Magic script that draws the amplifier core |
 | `spice/` | the hand-written levels above them: ring, counter, time amplifier, Vernier, column |
 | `rtl/` | the controller, `tdc_ctrl.sv` |
-| `benches/` | ngspice decks, the controller's co-simulation harness, the column rig, the column bench and the convergence run |
+| `model/` | the real-number model of the column and its sweep bench |
+| `flow/` | the controller's set-up for the OpenROAD flow |
+| `benches/` | ngspice decks, the controller's co-simulation harness, the column rig, the column bench, the convergence run, the model's block runs and benches, and the flow bench |
 | `scripts/` | measurement code in Tcl: code arithmetic, transfer analysis and sweep, test-mode and span figures, the controller record reader, the column runs |
 | `tests/` | tcltest files, the controller's Icarus self-check and their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configurations (the column's, and the drawn core's of kind analog), the locked limits and the pending list |
-| `doc/` | the design review, the simulation costs and settings, and the notes on design failures |
+| `doc/` | the datasheet, the design review, the simulation costs and settings, and the notes on design failures |
 
 ## Simulation time
 
