@@ -71,11 +71,15 @@ model: all
 unit: build/rtl/ctrl_tb.vvp build/model/sweep_tb.vvp
 	tclsh tests/run.tcl
 
+# At most four simulations at once: with every core busy, a run here costs about 35% more CPU
+# than with four, and CI's budget is counted in CPU time.
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 test: all unit signoff

@@ -203,3 +203,31 @@ the same bench made the CI run of 16:33 take 201 CPU-minutes, over the budget, s
 converts five residues (10, 20, 40, 120 and 250 ps) and holds ARM from the operating point instead
 of waiting 50 ns for the comparators to settle. Counted at two cores, the same CPU time comes to
 about 95 minutes wall, inside CI's 120; that is an estimate, not a run on such a machine.
+
+Since then ``ta_gain`` and ``ta_wide`` reset the core for 20 ns a slot, as the controller does, and
+convert one unmeasured slot first (failure note on ta_gain's short reset), so ``ta_gain`` now runs
+333 ns. At tt_1v80_27 it takes 23,682 accepted points and 198 CPU seconds with three or four other runs
+on the machine (run of 21:31), and 250 to 300 CPU seconds a run when eight or more runs share it,
+as in CI (runs of 20:26 and 20:35): on this machine the same run costs about 35% more CPU when
+every core is busy. A reset of 8 ns in place of 20 ns saved only about 7% and moved the gain at
+ss_1v62_125 by 0.025, so the bench keeps the controller's 20 ns. ``ta_wide`` now runs at the two
+slow corners only, the only ones where the residue passes 250 ps.
+
+Three benches came with the model and the controller's flow, and each is far past what is left of
+the budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU
+     - In CI
+   * - ``flow``, the OpenROAD flow on the controller (2,307 cells), one thread
+     - 1,160 to 1,700 CPU s a run (runs of 19:16 to 21:02)
+     - yes
+   * - ``model``'s and ``model_sweep``'s block runs, one corner
+     - 834 to 1,054 CPU s (runs of 20:56 to 21:44), the test-mode deck 360 to 445 of them
+     - no corner (``model_corners``)
+   * - ``model``'s transistor points, whole-column conversions
+     - about 360 CPU s each
+     - none (``model_points``)

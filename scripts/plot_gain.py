@@ -16,6 +16,10 @@ def bench_points(run, bench, figure):
     folder = os.path.join(run, 'spec', bench)
     points = {}
     for corner in CORNERS:
+        # ta_wide runs at the slow corners only
+        if bench == 'ta_wide' and not os.path.isdir(os.path.join(folder, corner)):
+            points[corner] = []
+            continue
         deck = open(os.path.join(folder, corner, 'run.sp')).read()
         match = re.search(r'^compose residues values (.+)$', deck, re.M)
         if not match:

@@ -1,0 +1,302 @@
+potter-tdc column datasheet
+===========================
+
+potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight
+sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It measures the interval from START to STOP
+over a 40 ns span with a 10 ps LSB. A gated four-stage ring gives the coarse count in ticks of
+about 166 ps at typical. The residue between STOP and the next tick is widened by a phase detector,
+amplified four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of
+40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
+code with step weights that it measures itself in a test mode. A tester reads the same test-mode
+record to derive each die's LSB and offset with no picosecond equipment.
+
+Figures in this datasheet come from three sources, and each table says which: the schematic with
+estimated wire loads, the drawn and extracted amplifier core, or the real-number model whose
+parameters come from block simulations at the same corner. Each figure names the run that made it.
+
+Ports
+-----
+
+The column, ``tdc_column``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - START, STOP
+     - in
+     - SPAD edges; STOP counts only after START
+   * - ARM
+     - in
+     - enables the comparators and releases the START latch
+   * - FRST
+     - in
+     - resets the ring, counter, residue logic, phase detector, capacitors and arbiters
+   * - TM, TM_SEL[2:0], TM_SAME, TM_DITHER[1:0]
+     - in
+     - test mode: pair select, same-phase pair, and a delay of 0 to 3 quarter LSB on the injected
+       STOP
+   * - WIN
+     - in
+     - test-mode window; the ring runs while WIN is high
+   * - PH[7:0], CNT[4:0]
+     - out
+     - frozen ring state and ripple counter (CNT[4] feeds the controller's wrap counter)
+   * - SMP[7:0]
+     - out
+     - ring state sampled at STOP, which names the phase of the tick after STOP
+   * - VT[23:0], DONE
+     - out
+     - Vernier thermometer code, and the end of the fine conversion
+
+The controller, ``tdc_ctrl``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK, RST_N
+     - in
+     - 100 MHz clock, asynchronous reset
+   * - MODE
+     - in
+     - a rise starts the test mode; high at reset starts it after reset
+   * - SLOT[7:0]
+     - in
+     - slot length in CLK cycles (100 for 1 MS/s)
+   * - CODE[14:0], VALID, HIT
+     - out
+     - corrected code, its strobe, and whether STOP came in the slot
+   * - CRS[12:0], FINE[4:0]
+     - out
+     - coarse count of the tick after STOP, and the Vernier count
+   * - NWIN[13:0]
+     - out
+     - ring ticks counted in the 400 ns window
+   * - KQ[63:0], F0Q[6:0]
+     - out
+     - eight step-count sums over four dither settings (8 bits each, K0 in the low byte), and the
+       sum of the four same-phase codes
+   * - TVALID, TERR
+     - out
+     - test-mode record valid, and a test-mode step that timed out
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corners simulated
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - 1.62, 1.8 and 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+     - -40, 27 and 125 C
+   * - Process
+     - SKY130 tt, ss, ff
+     - tt_1v80_27, ss_1v62_125, ss_1v62_m40, ff_1v98_m40, and six crossed corners outside CI
+   * - CLK
+     - 100 MHz
+     -
+   * - Conversion rate
+     - up to 1 MS/s at SLOT = 100
+     -
+   * - START to STOP
+     - 0.3 to 40 ns
+     -
+
+Conversion
+----------
+
+Each slot starts with FRST, which resets the column. ARM rises and enables the comparators, and
+the START latch is then released. START starts the ring. STOP is taken only once START has been
+seen, so a dark count that ends before START gives no code. The eight STOP samplers record the ring
+state at STOP (SMP), which names the tick after STOP (SP1), and the ring freezes a fixed delay after
+SP1. The residue from STOP to SP1 (plus a fixed offset a of about 30 ps) drives the amplifier, and
+the Vernier turns the amplified interval into the fine count F, with DONE within 15 ns of STOP.
+The controller synchronises DONE, reads PH, CNT, SMP and VT, and forms
+
+    code = W(C) - F + F0
+
+where C is the coarse count of SP1 and W(C) = (C div 8)·KSUM + K_0 + ... + K_(C mod 8 - 1), with
+KSUM the sum of the eight step counts. A larger interval gives a larger code. If no STOP comes, the
+slot ends with FRST and HIT low.
+
+Test mode and the tester's procedure
+------------------------------------
+
+The ring's tick and the fine path's gain change with process, supply and temperature, so the
+column measures both on the die. A rise of MODE (or MODE high at reset) starts the test mode. The
+controller first opens WIN for exactly 40 CLK cycles, so the ring runs for 400 ns, and NWIN holds
+the ticks counted. It then converts 36 pairs, each in one slot. For pair k (k = 0 ... 7) the
+injected STOP comes from PH k and the tick from PH k+1, through the same residue gates as a normal
+conversion, so the pair's fine code is F(a) plus the step tau_k in fine codes. The same-phase pair
+(TM_SAME) gives F(a) alone. Each pair is converted at the four TM_DITHER settings, which move the
+injected STOP by about a quarter LSB each, so that the mean of the four codes does not depend on
+where the Vernier's thresholds fall. At the end KQ holds, for each k, the sum of the four pair codes
+less the sum of the four same-phase codes, and F0Q the sum of the four same-phase codes. TVALID
+rises, and TERR reports a pair that timed out. From then on the controller weights every code with
+K_k = KQ_k / 4 rounded to the nearest integer and offsets it with F0 = F0Q / 4.
+
+The tester reads NWIN, KQ and F0Q and computes
+
+    tau  = 400 ns / NWIN
+    KSUM = (KQ_0 + ... + KQ_7) / 4
+    LSB  = 8·tau / KSUM
+    offset = F0 = F0Q / 4
+
+The LSB is the mean over the eight adjacent-phase pairs. F0 is the fine code of the least
+residue, which the controller adds to every code so that the code runs on without a step across
+each tick. An interval then reads as interval = code·LSB + t0, where t0 is the fixed delay from
+START to the ring's first tick less the least residue (a few hundred picoseconds, the same for
+every code of a die).
+
+Time amplifier
+--------------
+
+The amplifier's gain sets how many fine codes span one tick, so it is the figure that the
+design depends on most. It is the ratio C2/C1 = 4 of a common-centroid MIM array, and the
+drawn core is simulated from its extracted netlist at every corner. Each residue is converted
+after a conversion at zero residue, so that the gain is the step between the two outputs over the
+residue.
+
+.. image:: plots/ta_gain.png
+   :alt: Time-amplifier gain against residue at the four corners
+
+The core occupies 30,600 um2. Its twelve 100 fF units sit in one row in the order
+C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2 inside a ring of dummies, and the four source and cascode
+fingers of each leg are interdigitated.
+
+.. image:: plots/tdc_ta_core_layout.png
+   :alt: Layout of the time-amplifier core
+   :width: 60%
+
+Worked example of the test mode
+-------------------------------
+
+The model's own test mode at tt_1v80_27 (``make model-sweep CORNER=tt_1v80_27``, run of 21:44 on
+2026-12-20, parameters from that run's block simulations) gives the record below. The tester's
+arithmetic on it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Value
+     - Derived
+   * - NWIN
+     - 2480
+     - tau = 400 ns / 2480 = 161.29 ps
+   * - KQ_0 ... KQ_7
+     - 64 each
+     - K_k = 16.00 each, KSUM = 128
+   * - F0Q
+     - 13
+     - F0 = 3.25
+   * -
+     -
+     - LSB = 8 · 161.29 ps / 128 = 10.08 ps
+
+The LSB of the model's own full-range transfer is 10.084 ps, so the test-mode LSB agrees with it
+within 0.1%. The same record from the transistor column is the test-mode part of the column bench
+(``make testmode``), which costs several CPU-hours a corner and was last run on an earlier
+amplifier (see the README).
+
+Linearity
+---------
+
+The model's full-range transfer from 0.3 to 39.7 ns at tt_1v80_27 has 3,903 codes and no missing
+code. Its INL against a best-fit line and its DNL are listed below before and after the step-count
+correction. Before the correction the controller uses its reset weights (16 codes a tick, no
+offset). At typical the test mode also finds 16 for every pair, so the two transfers differ only
+by F0, and the residual INL and DNL are the Vernier's own quantisation pattern, which repeats every
+tick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (model)
+     - LSB
+     - INL before
+     - DNL before
+     - INL after
+     - DNL after
+   * - tt_1v80_27
+     - 10.084 ps
+     - 0.118 LSB
+     - 0.176 LSB
+     - 0.118 LSB
+     - 0.176 LSB
+
+At ff_1v98_m40 and ss_1v62_125 the block runs show the ring freezing one tick too late, which puts
+every coarse count one period high, and at ss_1v62_m40 the residue block's SP1 never rises. The
+model's sweep stops on both faults, so those corners have no linearity figures until the residue
+block is mended.
+
+.. image:: plots/model_inl.png
+   :alt: INL of the model over the full range before and after correction
+
+.. image:: plots/model_dnl.png
+   :alt: DNL of the model over the full range after correction
+
+Transfer across one coarse boundary
+-----------------------------------
+
+The model bench converts 20 points across the boundary between coarse counts 18 and 19 at
+tt_1v80_27, on the model and on transistors (the whole column with the controller acting), and
+codes both with the model's own step counts (``make model POINTS=6``, run of 21:42; six of the
+twenty points ran on transistors, at about 6 CPU-minutes each). The model's codes step by one
+every 9.6 ps or so and cross the boundary at 3221 ps with no missing code. The transistor column
+crosses it between 3188 and 3202 ps and reads 1 to 3 codes above the model, so the model does not
+yet meet the specification's 1 LSB agreement: its sample point and residue offset come from a
+block run of the coarse path, which the whole column does not reproduce closely enough.
+
+.. image:: plots/transfer.png
+   :alt: Codes across one coarse boundary on the model and on transistors
+
+Supply current
+--------------
+
+At 1.8 V and typical, converting at 1 MS/s with 20 ns intervals, the column and the controller's
+output buffers draw 170 uA on average over whole slots (``supply`` bench, transistors, the
+controller co-simulated in Icarus). The controller's own logic is not in that figure. The
+OpenROAD flow estimates it at 2.17 mW (about 1.2 mA) at typical and 100 MHz with one net in ten
+toggling each cycle, because none of its 195 flip-flops is clock-gated yet, so a column with
+this controller would not meet the specification's 300 uA until the rarely written registers are
+gated.
+
+Every row
+---------
+
+The table lists every row of the specification and of the project, with its figure, the corners
+it covers and the netlist it comes from. Rows marked not measured are those whose benches cost
+more than CI can give (the whole column and the model's block runs); their best figures outside
+CI are in the README and in ``signoff/pending``.
+
+.. include:: datasheet_rows.rst
+
+Known limitations
+-----------------
+
+- The residue block's SP1 never rises at ss_1v62_m40, and the ring freezes one tick too late at
+  ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
+  found by the model's block runs and are not mended yet.
+- The comparators' offsets move the zero-residue output interval by 135 ps at 1 sigma, which can
+  push F(a) out of range on some dice.
+- The whole column has not been simulated at the converged solver settings, because one corner
+  costs about 14 CPU-hours.
+- The controller is not clock-gated (see Supply current).

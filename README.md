@@ -34,7 +34,10 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.41 | 14.98 to 17.35 | 13.5 to 18 (own row) | CI run |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
-| Controller self-check failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
+| Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
+| Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
+| Model against transistors, typical sweep across one coarse boundary | 3 LSB at most over 6 of the 20 points | | 1 LSB | make model POINTS=6, run of 21:42 |
+| Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | not measured (residue block faults, see Model) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 |
 | Dither step, PWL-driven pair conversions at the converged settings | 2.52 ps | 2.06 ps ff_1v98_m40, 3.23 ps ss_1v62_m40, 3.14 ps ss_1v62_125 | 0.2375 to 0.2625 LSB (own row, read by the column bench) | runs of 14:05 to 14:20 |
 | Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
 | Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
@@ -51,7 +54,7 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 `model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
 
-The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 the ring freezes nine ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
+The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 and ss_1v62_125 the ring freezes nine and eight ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
 
 ### Controller through the flow
 

@@ -4,4 +4,4 @@
 
 **Cause.** Each tick drives one 0.84 um PMOS onto the OR node, which a keeper (0.42/0.5 um NMOS, gate from the node's inverter) holds low. At 1.62 V and -40 C the PMOS barely outdrives the keeper, so the node creeps up. A gated tick lasts only as long as its delayed phase is high (about 0.7 ns here), which is too short to flip the node. ST1's gate stays on once the STOP line is high, so ST1 does arrive, but 2.2 ns late.
 
-**Fix.** Not made, because the residue block is outside this work. The keeper must lose to one tick PMOS well within the shortest tick pulse at ss_1v62_m40, for example with a longer keeper channel or a keeper that FRST alone enables, and ST1's OR node must get the same change so that the two paths stay matched. The column's conversions and the model's parameters at ss_1v62_m40 wait on it.
+**Fix.** Not made yet. The keeper must lose to one tick PMOS well within the shortest tick pulse at ss_1v62_m40, for example with a longer keeper channel or a keeper that FRST alone enables, and ST1's OR node must get the same change so that the two paths stay matched. The column's conversions and the model's parameters at ss_1v62_m40 wait on it.
