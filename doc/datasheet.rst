@@ -4,7 +4,7 @@ potter-tdc column datasheet
 potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight
 sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It measures the interval from START to STOP
 over a 40 ns span with a 10 ps LSB. A gated four-stage ring gives the coarse count in ticks of
-about 166 ps at typical. The residue between STOP and the next tick is widened by a phase detector,
+about 161 ps at typical. The residue between STOP and the next tick is widened by a phase detector,
 amplified four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of
 40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
 code with step weights that it measures itself in a test mode. A tester reads the same test-mode

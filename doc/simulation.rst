@@ -231,3 +231,10 @@ the budget:
    * - ``model``'s transistor points, whole-column conversions
      - about 360 CPU s each
      - none (``model_points``)
+
+The CI run on 5d4ce91 (started 21:55), with eight simulations at once, took 41.5 minutes wall and
+209.2 CPU-minutes (user 208.1, system 1.1), over the budget, of which ``ta_gain`` took 162 and the
+flow about 20. ``make signoff`` now runs at most four simulations at once, and the CI run on
+ef835b1 (started 22:38, the same circuits and benches) took 57.9 minutes wall and 197.1
+CPU-minutes (user 196.2, system 0.9). Counted at two cores the same CPU time comes to about 100
+minutes wall, inside CI's 120; that is an estimate, not a run on such a machine.

@@ -1,6 +1,6 @@
 # potter-tdc
 
-potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves 10 ps over a 40 ns span. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8 (about 166 ps at typical). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
+potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves 10 ps over a 40 ns span. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8 (about 161 ps at typical, from the model's block runs). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
 
 ```
  START ─┬─ tdc_ring (4 stages, 8 phases PH) ── tdc_counter (5-bit ripple) ── CNT, MSB
@@ -17,20 +17,20 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 74008b8, started at 17:06 on 2026-12-20, with an empty HOME. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit ef835b1, started at 22:38 on 2026-12-20, with an empty HOME; the run of 21:55 on 5d4ce91, the same circuits and benches, gave the same figures. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.943 to 3.964 | ss_1v62_125 3.942 to 4.105, ss_1v62_m40 3.993 to 4.018, ff_1v98_m40 3.885 to 3.975 | 3.84 to 4.16 | runs of 20:26 |
-| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.03 | 4.00 to 4.04 | 3.84 to 4.16 (own row) | runs of 20:26 |
-| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.887 to 3.929, ss_1v62_m40 3.977 to 3.987 | 3.84 to 4.16 (own row, slow corners) | runs of 20:26 |
-| Gain spread, 30 mismatch samples, extracted core | 0.61% | | 1% | run of 20:35 |
-| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.01 to 0.1 ps | 40 ps, 0.5 ps (own rows) | runs of 20:26 |
-| Zero-residue output interval over 30 mismatch samples | -267 to +318 ps (1 sigma 135 ps) | | 40 ps (own row) | run of 20:35 |
-| Reset delay Trd, extracted core | 128 ps | 112 to 155 ps | 80 to 150 ps (plan) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.943 to 3.964 | ss_1v62_125 3.942 to 4.105, ss_1v62_m40 3.993 to 4.018, ff_1v98_m40 3.885 to 3.975 | 3.84 to 4.16 | CI run |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.03 | 4.00 to 4.04 | 3.84 to 4.16 (own row) | CI run |
+| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.887 to 3.929, ss_1v62_m40 3.977 to 3.987 | 3.84 to 4.16 (own row, slow corners) | CI run |
+| Gain spread, 30 mismatch samples, extracted core | 0.61% | | 1% | CI run |
+| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.01 to 0.1 ps | 40 ps, 0.5 ps (own rows) | CI run |
+| Zero-residue output interval over 30 mismatch samples | -267 to +318 ps (1 sigma 135 ps) | | 40 ps (own row) | CI run |
+| Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | 170.0 uA, column and the controller's output buffers | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | 170.3 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.41 | 14.98 to 17.35 | 13.5 to 18 (own row) | CI run |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
@@ -115,11 +115,15 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | 30 ns of the test-mode window, trtol 1, bypass on | 1,296 points, 65 CPU s (1,915 points at ff_1v98_m40) | PWL-driven window deck |
 | column bench span part, bypass on, reltol 1e-3 | 10,219 points, 583 CPU s | column run of 10:51 |
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
-| ta_gain, one corner or sample, five residues, extracted core | 224 to 287 CPU s, 144 CPU-minutes for its 34 runs | CI run |
-| ta_wide, one corner | 143 to 175 CPU s | CI run |
-| ring_vernier, one corner | 157 to 189 CPU s | CI run |
-| supply, one 3 us run | 593 CPU s | CI run |
-| whole CI on a clean clone, 8 cores | 26.1 minutes wall, 174.7 CPU-minutes (user 173.9, system 0.8) | CI run on fb53455, started 18:07, the last before this commit (README and notes only) |
+| ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 255 to 313 CPU s with eight runs at once (CI run of 21:55, 162 CPU-minutes for its 34 runs), about 240 CPU s with four (CI run) | |
+| ta_wide, one slow corner | 164 to 166 CPU s | CI run of 21:55 |
+| ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
+| supply, one 3 us run | 593 CPU s | CI run of 17:06 |
+| flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
+| the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 57.9 minutes wall, 197.1 CPU-minutes (user 196.2, system 0.9) | CI run on ef835b1, started 22:38 |
+| the same with eight at once | 41.5 minutes wall, 209.2 CPU-minutes (user 208.1, system 1.1), over the budget | CI run on 5d4ce91, started 21:55 |
+| the same before this stop's amplifier bench, model and flow | 26.1 minutes wall, 174.7 CPU-minutes (user 173.9, system 0.8) | CI run on fb53455, started 18:07 |
 | the same, before the layout script's refactor | 25.2 minutes wall, 166.8 CPU-minutes (user 166.07, system 0.72) | CI run on 37f200e, started 17:37 |
 | the same, one commit earlier in code | 28.2 minutes wall, 183.7 CPU-minutes (user 182.95, system 0.79) | CI run on 74008b8, started 17:06, with another run sharing the machine for its first minutes |
 | the same with six ta_gain residues | 31.7 minutes wall, 201.1 CPU-minutes (user 200.3, system 0.8) | CI run on 7f9c408, started 16:33, with other runs sharing the machine; it failed on the supply bench's time reversal and on a pending entry, both mended |
