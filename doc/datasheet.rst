@@ -177,6 +177,11 @@ residue.
 .. image:: plots/ta_gain.png
    :alt: Time-amplifier gain against residue at the four corners
 
+C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
+1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the
+pedestal's lead until then, even at 125 C. The ``ta_late`` bench converts at that point at 125 C
+and is held to the gain row there (row ``ta_gain_late``).
+
 The core occupies 30,600 um2. Its twelve 100 fF units sit in one row in the order
 C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2 inside a ring of dummies, and the four source and cascode
 fingers of each leg are interdigitated.

@@ -108,11 +108,16 @@ Second review
    * - 2
      - Comparators wait with equal inputs, so offset can send ST2 early.
      - FRST resets C1 and C1R to a pedestal VPED (about 100 mV) and C2 to ground, so both comparators
-       idle low; outputs pass only after OPEN.
+       idle low; outputs pass only after OPEN. The dummy switches on C2 have both sides on V2, so no
+       channel leaks into C2 however long it floats before the conversion.
      - ``ta_gain`` prints ``tout0_ps`` (the ST2-to-SP2 offset at zero residue), bounded to one Vernier
        step at every corner (row ``ta_tout0``) and over the 30 mismatch samples (row
-       ``ta_tout0_mismatch``, open: 135 ps at 1 sigma on the extracted core in the run of 20:35,
-       which at the C2 ramp's slope is about 27 mV of offset between the two comparators).
+       ``ta_tout0_mismatch``, open: 147 ps at 1 sigma on the extracted core in the run of 09:29 on
+       2026-12-21, which at the C2 ramp's slope is about 29 mV of offset between the two
+       comparators).
+       ``ta_late`` converts 960 ns after FRST falls at 125 C and prints C1R's lead over C2 then
+       (row ``ta_late_headroom``) with the gain (rows ``ta_gain_late``, ``ta_late_edges_st2``,
+       ``ta_late_edges_sp2``).
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

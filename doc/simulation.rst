@@ -213,6 +213,12 @@ every core is busy. A reset of 8 ns in place of 20 ns saved only about 7% and mo
 ss_1v62_125 by 0.025, so the bench keeps the controller's 20 ns. ``ta_wide`` now runs at the two
 slow corners only, the only ones where the residue passes 250 ps.
 
+``ta_late`` converts 960 ns after FRST falls, at 125 C at three corners. Its idle microseconds run at
+a largest step of 2 ns and cost little, since its four conversions take most of its 48 to 66 CPU
+seconds a point (runs of 09:03 on 2026-12-21); a largest step of 10 ns saved nothing. Its gains at
+tt_1v80_27 agree with ``ta_gain``'s within 0.024 at 10 ps and 0.004 at 250 ps (runs of 09:02 and
+09:05), where ``ta_gain`` keeps its largest step of 50 ps.
+
 Three benches came with the model and the controller's flow, and each is far past what is left of
 the budget:
 

@@ -273,9 +273,9 @@ set srow {
     {MW1 plvt 4 0.35 4 UPB X1 V1}
     {MW2 plvt 4 0.35 4 DNB X2 V1R}
     {MW3 plvt 4 0.35 4 RUNB X3 V2}
-    {MWDa plvt 4 0.35 4 VDD VDD V2}
-    {MWDb plvt 4 0.35 4 VDD VDD V2}
-    {MWDc plvt 4 0.35 4 VDD VDD V2}
+    {MWDa plvt 4 0.35 4 VDD V2 V2}
+    {MWDb plvt 4 0.35 4 VDD V2 V2}
+    {MWDc plvt 4 0.35 4 VDD V2 V2}
     {MPIa plvt 4 0.35 1 V2 VSS VSS}
     {MPIb plvt 4 0.35 1 V2 VSS VSS}
     {MK1 plvt 4 0.35 4 UP X1 K1}
@@ -421,14 +421,6 @@ foreach {name net x} {trim1 V1 62.0 trim2 V1R 52.0} {
     set kind [expr {$net eq "V1" ? 1 : "R"}]
     rect metal4 [expr {$x + 1.15}] [expr {$bus_y($kind) - 0.5}] [expr {$x + 1.65}] [expr {$y + 1.5}]
 }
-
-# trim capacitor on C2, between the stubs of its second and third units
-set x 22.0
-set y [expr {$ya - 5.0}]
-grid_box $x $y $x $y
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 trim3 w 3 l 3 nx 1 ny 1
-rect metal3 $x [expr {$y + 3.0}] [expr {$x + 4.86}] $ya
-rect metal4 [expr {$x + 1.65}] [expr {$bus_y(2) - 0.5}] [expr {$x + 2.15}] [expr {$y + 2.0}]
 
 # decoupling of VBP and VBPC to VDD, right of the spines
 set x_dec [expr {$x_end + 4.0}]

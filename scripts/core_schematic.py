@@ -57,7 +57,10 @@ nor(s, 'P', 'frstb', 'f5', 'PED_PHASE', 1.68, 0.42, why='FRST high and f4 high')
 
 s.group('dummies on C2: three switches, two comparator inputs')
 for index in 'abc':
-    s.mos(f'MWD{index}', 'pfet_01v8_lvt', 'V2', 'VDD', 'VDD', 'VDD', 16, 0.35, nf=4, why='off, as MW1' if index == 'a' else None)
+    why = None
+    if index == 'a':
+        why = 'copy of MW3 held off, with both sides on V2 so that no channel leaks into the floating C2'
+    s.mos(f'MWD{index}', 'pfet_01v8_lvt', 'V2', 'VDD', 'V2', 'VDD', 16, 0.35, nf=4, why=why)
 for index in 'ab':
     s.mos(f'MPI{index}', 'pfet_01v8_lvt', 'VSS', 'V2', 'VSS', 'VDD', 4, 0.35, why='as a comparator PMOS input' if index == 'a' else None)
     s.mos(f'MNI{index}', 'nfet_01v8_lvt', 'VDD', 'V2', 'VDD', 'VSS', 1, 0.15, why='as a comparator NMOS input' if index == 'a' else None)
@@ -72,6 +75,4 @@ if P['trim'] != '0':
     side = P['trim']
     s.mim('CT1', 'V1', 'VSS', side, side, why='9 fF: between ST2 and SP2 the comparator input on C2 conducts and the one on C1 does not')
     s.mim('CT2', 'V1R', 'VSS', side, side)
-    s.group('trim on C2')
-    s.mim('CT3', 'V2', 'VSS', '3', '3', why='about 20 fF: sets the extracted gain, 2% under four without it')
 s.save(sys.argv[1] if len(sys.argv) > 1 else 'xschem/tdc_ta_core.sch', 'scripts/core_schematic.py')

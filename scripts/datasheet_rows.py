@@ -16,7 +16,8 @@ CONFIGS = ['signoff/potter_tdc.toml', 'signoff/tdc_ta_core.toml']
 # where each row's figure comes from
 EXTRACTED = {'ta_gain', 'ta_gain_spread', 'ta_gain_tight', 'ta_edges_st2', 'ta_edges_sp2',
              'ta_zero_drift', 'ta_tout0', 'ta_tout0_mismatch', 'ta_wide_edges_st2',
-             'ta_wide_edges_sp2', 'ta_gain_wide', 'ta_slope_ratio', 'core_slope_ratio'}
+             'ta_wide_edges_sp2', 'ta_gain_wide', 'ta_slope_ratio', 'core_slope_ratio',
+             'ta_gain_late', 'ta_late_edges_st2', 'ta_late_edges_sp2', 'ta_late_headroom'}
 MODEL = {'model_agreement', 'model_inl'}
 LOGIC = {'logic_bench', 'logic_reset'}
 ROUTED = {'flow_routing', 'flow_setup', 'flow_hold'}
@@ -74,7 +75,9 @@ def figure_text(row, values, wheres):
         return f"{values[0]:.4g} ({row['statistic']} of {row['samples']} samples, tt_1v80_27)"
     low, high = min(values), max(values)
     text = f'{low:.4g}' if low == high else f'{low:.4g} to {high:.4g}'
-    corners = sorted({w.split(' ')[0] for w in wheres})
+    # a row's own conditions (at = ...) follow the corner's name, as in 'tt_1v80_27 temp=125.0'
+    corners = sorted({' '.join(w.split(' ')[:1] + [c for c in w.split(' ')[1:] if c.startswith(('temp=', 'vdd='))])
+                      for w in wheres})
     return text + ' (' + ', '.join(corners) + ')'
 
 

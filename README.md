@@ -48,7 +48,7 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 ![Layout of the time-amplifier core](doc/plots/tdc_ta_core_layout.png)
 
-`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 145 fF of wiring and fringe (V1, V1R, V2), about 10 fF of it a unit. Under the array sit two 2 um trim units on C1 and C1R (about 9 fF each, for the comparator inputs' state between ST2 and SP2) and a 3 um unit on C2 (about 20 fF), which sets the extracted gain: without it the gain read 2% under four at tt_1v80_27 and ff_1v98_m40 (runs of 20:18). The failure notes on the core's layout parasitics and on ta_gain's short reset tell how the extracted gain came to agree with the slope ratio.
+`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 140 fF of wiring and fringe (V1, V1R, V2; core configuration's run of 09:03 on 2026-12-21), about 10 fF of it a unit. Under the array sit two 2 um trim units on C1 and C1R (about 9 fF each, for the comparator inputs' state between ST2 and SP2). The three dummy switches on C2 are copies of C2's own switch with the gate held off and both diffusions on V2, so C2 carries four switches' drain and inner-node strips against one on C1, and no dummy holds a voltage across its channel while C2 floats between reset and conversion. The failure notes on the core's layout parasitics, on ta_gain's short reset and on C2's idle leakage tell how the extracted gain came to agree with the slope ratio.
 
 ### Model
 
@@ -62,18 +62,18 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31, the comparator and the amplifier (16-slot ta_gain bench, extracted core) from the runs of 16:16 on 2026-12-20.
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21.
 
 | Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Amplifier gain, 10 to 250 ps |
 |---|---|---|---|---|
-| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.23 | 44.7 ps | fails: two ST2 and SP2 edges, gains 0.5 to 19.6 |
-| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.80 | 24.0 ps | 3.59 to 4.03 |
-| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 17.35 | 11.0 ps | 3.95 to 4.57 |
-| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.07 | 21.6 ps | 3.79 to 4.11 |
-| sf_1v62_m40 | 1.99 us, 18.0 uA | 19.23 (over the 18 row, inside 12 to 20) | 11.0 ps | 3.70 to 4.01 |
-| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 3.61 to 3.95 |
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.23 | 44.7 ps | 3.853 to 4.089 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.80 | 24.0 ps | 3.870 to 3.974 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 17.35 | 11.0 ps | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.07 | 21.6 ps | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 19.23 (over the 18 row, inside 12 to 20) | 11.0 ps | 3.928 to 4.018 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 3.959 to 4.017 |
 
-The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The misses stand in `signoff/pending` under keys of their own.
+The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
 
 ## Using it
 
@@ -117,6 +117,7 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
 | ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 255 to 313 CPU s with eight runs at once (CI run of 21:55, 162 CPU-minutes for its 34 runs), about 240 CPU s with four (CI run) | |
 | ta_wide, one slow corner | 164 to 166 CPU s | CI run of 21:55 |
+| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 48 to 66 CPU s | runs of 09:03 on 2026-12-21 |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
