@@ -177,6 +177,9 @@ residue.
 .. image:: plots/ta_gain.png
    :alt: Time-amplifier gain against residue at the four corners
 
+The plot is drawn by ``scripts/plot_gain.py`` from the ``ta_gain`` and ``ta_wide`` runs of the CI
+run on 95ceca3 (09:33 on 2026-12-21).
+
 C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
 1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the
 pedestal's lead until then, even at 125 C. The ``ta_late`` bench converts at that point at 125 C
@@ -300,7 +303,7 @@ Known limitations
 - The residue block's SP1 never rises at ss_1v62_m40, and the ring freezes one tick too late at
   ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
   found by the model's block runs and are not mended yet.
-- The comparators' offsets move the zero-residue output interval by 135 ps at 1 sigma, which can
+- The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
 - The whole column has not been simulated at the converged solver settings, because one corner
   costs about 14 CPU-hours.

@@ -17,20 +17,22 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit ef835b1, started at 22:38 on 2026-12-20, with an empty HOME; the run of 21:55 on 5d4ce91, the same circuits and benches, gave the same figures. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 95ceca3, started at 09:33 on 2026-12-21, with an empty HOME. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.943 to 3.964 | ss_1v62_125 3.942 to 4.105, ss_1v62_m40 3.993 to 4.018, ff_1v98_m40 3.885 to 3.975 | 3.84 to 4.16 | CI run |
-| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.03 | 4.00 to 4.04 | 3.84 to 4.16 (own row) | CI run |
-| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.887 to 3.929, ss_1v62_m40 3.977 to 3.987 | 3.84 to 4.16 (own row, slow corners) | CI run |
-| Gain spread, 30 mismatch samples, extracted core | 0.61% | | 1% | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.952 to 3.973 | ss_1v62_125 3.966 to 4.130, ss_1v62_m40 3.994 to 4.017, ff_1v98_m40 3.890 to 3.985 | 3.84 to 4.16 | CI run |
+| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.919 to 4.016 at 125 C | ss_1v62_125 3.960 to 4.070, ff at 1.98 V and 125 C 3.856 to 4.090 | 3.84 to 4.16 (own row) | CI run |
+| C1R above C2 when that conversion starts | 135.8 mV at 125 C | 129.8 mV ss_1v62_125, 145.2 mV ff at 1.98 V and 125 C | above 0 (own row) | CI run |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.04 | 4.01 to 4.03 | 3.84 to 4.16 (own row) | CI run |
+| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.912 to 3.954, ss_1v62_m40 3.979 to 3.988 | 3.84 to 4.16 (own row, slow corners) | CI run |
+| Gain spread, 30 mismatch samples, extracted core | 0.65% | | 1% | CI run |
 | Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.01 to 0.1 ps | 40 ps, 0.5 ps (own rows) | CI run |
-| Zero-residue output interval over 30 mismatch samples | -267 to +318 ps (1 sigma 135 ps) | | 40 ps (own row) | CI run |
+| Zero-residue output interval over 30 mismatch samples | -258 to +268 ps (1 sigma 147 ps) | | 40 ps (own row) | CI run |
 | Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | 170.3 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | 170.1 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.41 | 14.98 to 17.35 | 13.5 to 18 (own row) | CI run |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
@@ -77,7 +79,7 @@ The counter and the Vernier's monotonicity hold at all six, and the comparator g
 
 ## Using it
 
-The project needs the machine's EDA tools (ngspice 45 with XSPICE and the Icarus bridge, xschem, Icarus Verilog 13, Magic, Netgen, KLayout, and OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`), the SKY130 kit in `$PDK_ROOT/sky130A`, Tcl 8.6 with tcllib, and the sign-off command `signoff`. Only a final line of `SIGNOFF PASS` from `signoff run` counts as signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
+The project needs the machine's EDA tools (ngspice 45 with XSPICE and the Icarus bridge, xschem, Icarus Verilog 13, Magic, Netgen, KLayout, and OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`), the SKY130 kit in `$PDK_ROOT/sky130A`, Tcl 8.6 with tcllib, Python 3 with matplotlib for the datasheet's plot scripts, and the sign-off command `signoff`. Only a final line of `SIGNOFF PASS` from `signoff run` counts as signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 The main job, a transfer sweep across one coarse boundary at typical, and the tests:
 
@@ -117,12 +119,13 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
 | ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 255 to 313 CPU s with eight runs at once (CI run of 21:55, 162 CPU-minutes for its 34 runs), about 240 CPU s with four (CI run) | |
 | ta_wide, one slow corner | 164 to 166 CPU s | CI run of 21:55 |
-| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 48 to 66 CPU s | runs of 09:03 on 2026-12-21 |
+| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 61 to 66 CPU s | CI run |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 57.9 minutes wall, 197.1 CPU-minutes (user 196.2, system 0.9) | CI run on ef835b1, started 22:38 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 39.3 minutes wall, 140.9 CPU-minutes (user 139.9, system 1.0) | CI run on 95ceca3, started 09:33 on 2026-12-21 |
+| the same before the dummy-switch fix and ta_late | 57.9 minutes wall, 197.1 CPU-minutes (user 196.2, system 0.9) | CI run on ef835b1, started 22:38 |
 | the same with eight at once | 41.5 minutes wall, 209.2 CPU-minutes (user 208.1, system 1.1), over the budget | CI run on 5d4ce91, started 21:55 |
 | the same before this stop's amplifier bench, model and flow | 26.1 minutes wall, 174.7 CPU-minutes (user 173.9, system 0.8) | CI run on fb53455, started 18:07 |
 | the same, before the layout script's refactor | 25.2 minutes wall, 166.8 CPU-minutes (user 166.07, system 0.72) | CI run on 37f200e, started 17:37 |
