@@ -42,7 +42,7 @@ convergence: all
 # each block's shortest bench at the corners that the locked ones leave out
 CROSSED := ff_1v62_125,ss_1v98_m40,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,sf_1v62_m40,fs_1v62_m40
 crossed: all
-	@for bench in comparator bias_startup ring_vernier ta_gain ta_wide; do \
+	@for bench in comparator bias_startup ring_vernier ta_gain ta_wide ta_late; do \
 	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
 	done
 

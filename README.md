@@ -64,7 +64,7 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21.
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
 
 | Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Amplifier gain, 10 to 250 ps |
 |---|---|---|---|---|
