@@ -249,6 +249,8 @@ The CI run on 95ceca3 (started 09:33 on 2026-12-21), which adds ``ta_late`` at t
 39.3 minutes wall and 140.9 CPU-minutes (user 139.9, system 1.0), with nothing else on the
 machine. Its 34 ``ta_gain`` runs took 103.5 CPU-minutes (126 to 217 CPU seconds a run) and its
 three ``ta_late`` runs 61 to 66 CPU seconds each. The CI run on 550a883 (started 10:21, the same
-circuits and benches) took 37.9 minutes wall and 129.4 CPU-minutes (user 128.4, system 1.0).
+circuits and benches) took 37.9 minutes wall and 129.4 CPU-minutes (user 128.4, system 1.0), and the run on df293a9
+(started 11:06, the amplifier benches sharing one rig file, the same figures) 35.6 minutes wall and
+126.4 CPU-minutes (user 125.5, system 0.9).
 Counted at two cores that CPU time comes to about 65 to 71 minutes wall; that is an estimate, not
 a run on such a machine.

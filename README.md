@@ -17,7 +17,7 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 95ceca3, started at 09:33 on 2026-12-21, with an empty HOME; the run of 10:21 on 550a883, the same circuits and benches, gave the same figures. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 95ceca3, started at 09:33 on 2026-12-21, with an empty HOME; the runs of 10:21 on 550a883 and of 11:06 on df293a9 (the amplifier benches sharing one rig file), the same circuits, gave the same figures. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
@@ -124,7 +124,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 37.9 minutes wall, 129.4 CPU-minutes (user 128.4, system 1.0) | CI run on 550a883, started 10:21 on 2026-12-21 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 35.6 minutes wall, 126.4 CPU-minutes (user 125.5, system 0.9) | CI run on df293a9, started 11:06 on 2026-12-21 |
+| the same, before the amplifier benches shared one rig file | 37.9 minutes wall, 129.4 CPU-minutes (user 128.4, system 1.0) | CI run on 550a883, started 10:21 on 2026-12-21 |
 | the same one commit earlier in code | 39.3 minutes wall, 140.9 CPU-minutes (user 139.9, system 1.0) | CI run on 95ceca3, started 09:33 on 2026-12-21 |
 | the same before the dummy-switch fix and ta_late | 57.9 minutes wall, 197.1 CPU-minutes (user 196.2, system 0.9) | CI run on ef835b1, started 22:38 |
 | the same with eight at once | 41.5 minutes wall, 209.2 CPU-minutes (user 208.1, system 1.1), over the budget | CI run on 5d4ce91, started 21:55 |
