@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode column convergence crossed core flow model model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column near-tick convergence crossed core flow model model-sweep unit signoff test clean
 
 all: netlists rtl core
 
@@ -35,6 +35,11 @@ transfer: all
 column: all
 	signoff sim $(CONFIG) column --corner $(CORNER) -D column_corners=$(CORNER)
 
+# conversions with STOP 20 to 0.5 ps before a ring tick; JOBS=0 runs one a core, as memory allows
+JOBS ?= 0
+near-tick: all
+	signoff sim $(CONFIG) near_tick --corner $(CORNER) -D near_tick_corners=$(CORNER) -D near_tick_jobs=$(JOBS)
+
 # solver settings of the timing benches against a tight reference, at typical and fast
 convergence: all
 	signoff sim benches/convergence.toml convergence --corner tt_1v80_27,ff_1v98_m40
@@ -42,7 +47,7 @@ convergence: all
 # each block's shortest bench at the corners that the locked ones leave out
 CROSSED := ff_1v62_125,ss_1v98_m40,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,sf_1v62_m40,fs_1v62_m40
 crossed: all
-	@for bench in comparator bias_startup ring_vernier ta_gain ta_wide ta_late; do \
+	@for bench in comparator sampler bias_startup ring_vernier ta_gain ta_wide ta_late; do \
 	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
 	done
 

@@ -126,7 +126,9 @@ Each slot starts with FRST, which resets the column. ARM rises and enables the c
 the START latch is then released. START starts the ring. STOP is taken only once START has been
 seen, so a dark count that ends before START gives no code. The eight STOP samplers record the ring
 state at STOP (SMP), which names the tick after STOP (SP1), and the ring freezes a fixed delay after
-SP1. The residue from STOP to SP1 (plus a fixed offset a of about 30 ps) drives the amplifier, and
+SP1. A sampler finishes its decision before the delayed tick reaches the gate that SMP opens, also
+when STOP comes a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code
+does not fall as STOP nears a tick. The residue from STOP to SP1 (plus a fixed offset a of about 30 ps) drives the amplifier, and
 the Vernier turns the amplified interval into the fine count F, with DONE within 15 ns of STOP.
 The controller synchronises DONE, reads PH, CNT, SMP and VT, and forms
 
@@ -303,8 +305,11 @@ Known limitations
 - The residue block's SP1 never rises at ss_1v62_m40, and the ring freezes one tick too late at
   ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
   found by the model's block runs and are not mended yet.
+- At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
+  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, 13:27).
 - The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
-- The whole column has not been simulated at the converged solver settings, because one corner
-  costs about 14 CPU-hours.
+- The column bench (test mode, transfer sweep and span) has not been run at the converged solver
+  settings, because one corner costs about 14 CPU-hours. Only the near-tick bench's conversions
+  have.
 - The controller is not clock-gated (see Supply current).

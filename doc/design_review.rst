@@ -118,6 +118,11 @@ Second review
        ``ta_late`` converts 960 ns after FRST falls at 125 C and prints C1R's lead over C2 then
        (row ``ta_late_headroom``) with the gain (rows ``ta_gain_late``, ``ta_late_edges_st2``,
        ``ta_late_edges_sp2``).
+   * - 3
+     - STOP just before a tick: DB falls after CLK and leaves the leading latch half without a path.
+     - Always-on tail bypass in every arbiter.
+     - ``sampler`` (row ``sampler_late``, fault ``arbiter_bypass_off``); ``near_tick`` (row
+       ``near_tick_fall``), run by ``make near-tick``.
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

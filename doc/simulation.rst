@@ -14,20 +14,20 @@ Column size
 
    * - Block
      - Transistors
-   * - Vernier, 25 stages of 12 and 24 arbiters of 13, and the DONE buffer
-     - 616
+   * - Vernier, 25 stages of 12 and 24 arbiters of 15, and the DONE buffer
+     - 664
    * - Residue block
      - 429
    * - Time amplifier: phase detector 133, core 63, two comparators of 40, bias 32 (three of them MOS capacitors)
      - 308
    * - Counter, five flip-flops of 26
      - 130
-   * - STOP samplers, eight arbiters of 13
-     - 104
+   * - STOP samplers, eight arbiters of 15
+     - 120
    * - Ring, four stages of 16, and seven clock-input loads of 2
      - 78
    * - Column
-     - 1,665
+     - 1,729
 
 The plan's ceiling is 1,500. The Vernier, arbiters and ring loads came down from 1,450, 248 and
 182 transistors, but the residue block needs 429 against its 250, for the reasons in the failure
@@ -36,7 +36,8 @@ phase selects with their own buffers, and the test tick needs copies of the STOP
 counter's flip-flop stayed at 26, because no 18-transistor version counted at both cold corners.
 The phase detector, the core and the bias grew by 80 devices when they were reworked for the
 corners (a bias-tracked reset delay, settled switch gates, Pelgrom-sized sources and decoupled bias
-lines). The overrun stands in ``signoff/pending``.
+lines), and each of the 32 arbiters gained a two-device tail bypass that keeps its latch
+regenerating when STOP comes just before a tick. The overrun stands in ``signoff/pending``.
 
 Co-simulated controller
 -----------------------
@@ -74,7 +75,7 @@ Window at the fast corner
 The 400 ns window at ff_1v98_m40 took 35 points a ring period and 23 Newton iterations a point
 against 10 points and 7 iterations at typical. The cause was the arbiter's W 0.84 um nfets, whose
 model bin needs about three times the iterations at ff and -40 C. The arbiter was redrawn as a
-13-transistor StrongARM latch. A 30 ns window on the whole column with trtol 1 then took 1,915
+StrongARM latch with W 1.0 um nfets. A 30 ns window on the whole column with trtol 1 then took 1,915
 points at ff_1v98_m40 (ring period 1.00 ns) against 1,296 at tt_1v80_27 (1.33 ns), about 1.1 times
 the points a ring period.
 

@@ -1,7 +1,7 @@
 # Test-mode, LSB agreement and span-linearity figures
 
 namespace eval tdc_figures {
-    namespace export testmode lsb_error_pct span cpu_line
+    namespace export testmode lsb_error_pct span code_fall cpu_line
 }
 
 proc tdc_figures::number {value what} {
@@ -88,6 +88,26 @@ proc tdc_figures::span {samples} {
     }
     return [dict create code_error_lsb [expr {abs($worst)}] code_error_signed $worst \
         worst_interval_ps $worst_ps lsb_ps [expr {1.0 / $slope}]]
+}
+
+# Largest fall of a code below the highest one before it, for codes in the
+# order of growing interval
+proc tdc_figures::code_fall {codes} {
+    if {[llength $codes] == 0} {
+        error "no codes"
+    }
+    foreach code $codes {
+        if {![string is entier -strict $code]} {
+            error "codes must be integers, not \"$code\""
+        }
+    }
+    set fall 0
+    set best [lindex $codes 0]
+    foreach code $codes {
+        set fall [expr {max($fall, $best - $code)}]
+        set best [expr {max($best, $code)}]
+    }
+    return $fall
 }
 
 # "elapsed_s = N" from the rusage report in an ngspice log. One ngspice run

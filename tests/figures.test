@@ -111,6 +111,24 @@ test span-flat {equal end codes are an error} -body {
     tdc_figures::span {{300 30} {20000 30} {39700 30}}
 } -returnCodes error -match glob -result {the end points*}
 
+# code fall near a tick
+
+test code-fall-rising {codes that never fall give 0} {
+    tdc_figures::code_fall {-22 -21 -21 -20 -19}
+} 0
+
+test code-fall-dip {a dip counts from the highest code before it, not the one just before} {
+    tdc_figures::code_fall {-4 -2 -3 -5 -8 -1}
+} 6
+
+test code-fall-one {a single code gives 0} {
+    tdc_figures::code_fall {7}
+} 0
+
+test code-fall-garbled {a code that is not an integer is an error} -body {
+    tdc_figures::code_fall {-3 x -2}
+} -returnCodes error -match glob -result {codes must be integers*}
+
 # run time
 
 test cpu-line {the last rusage report of a log} {

@@ -131,3 +131,14 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 200 570 0 0 {name=l65 lab=QB}
 C {lab_pin.sym} 200 630 0 0 {name=l66 lab=VSS}
+T {tail bypass, always on: once the ring turns an input off after CLK, its latch half still reaches the tail} 1200 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNR1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l101 lab=x1}
+C {lab_pin.sym} 1180 0 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 1220 30 0 0 {name=l103 lab=tail}
+C {lab_pin.sym} 1220 0 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNR2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l105 lab=x2}
+C {lab_pin.sym} 1380 0 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 1420 30 0 0 {name=l107 lab=tail}
+C {lab_pin.sym} 1420 0 0 0 {name=l108 lab=VSS}

@@ -11,7 +11,7 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
  CLK, MODE ── tdc_ctrl (SystemVerilog): ARM, FRST, test-mode selects, WIN, wrap counter, code
 ```
 
-The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. ST1 takes the same path from the STOP line, so the residue is the time from STOP to that tick plus an offset a of about 30 ps. In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a + tau_k and the same-phase conversion measures a.
+The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives. ST1 takes the same path from the STOP line, so the residue is the time from STOP to that tick plus an offset a of about 30 ps. In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a + tau_k and the same-phase conversion measures a.
 
 ## Results
 
@@ -64,16 +64,16 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias and ring figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. The STOP sampler's are from the runs of 13:38 on 2026-12-21. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
 
-| Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Amplifier gain, 10 to 250 ps |
-|---|---|---|---|---|
-| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.23 | 44.7 ps | 3.853 to 4.089 |
-| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.80 | 24.0 ps | 3.870 to 3.974 |
-| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 17.35 | 11.0 ps | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
-| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.07 | 21.6 ps | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
-| sf_1v62_m40 | 1.99 us, 18.0 uA | 19.23 (over the 18 row, inside 12 to 20) | 11.0 ps | 3.928 to 4.018 |
-| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 3.959 to 4.017 |
+| Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Sampler decisions after the delayed tick | Amplifier gain, 10 to 250 ps |
+|---|---|---|---|---|---|
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 147 ps) | 3.853 to 4.089 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (139 ps) | 3.870 to 3.974 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-219 ps, as at ss_1v62_m40) | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (105 ps) | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (116 ps) | 3.928 to 4.018 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (145 ps) | 3.959 to 4.017 |
 
 The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
 
@@ -86,7 +86,7 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
     make transfer CORNER=tt_1v80_27
     make test
 
-`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make flow` takes the controller through the OpenROAD flow. `make model CORNER=... POINTS=N` runs the model's block runs, 20 model points and N transistor points, and `make model-sweep CORNER=...` the model's full-range transfer and INL. `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`.
+`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make near-tick CORNER=...` converts on the whole column with STOP 20 to 0.5 ps before a ring tick, at about two CPU-hours a corner (`JOBS=N` sets the runs at once, and each holds about 1.6 GB). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make flow` takes the controller through the OpenROAD flow. `make model CORNER=... POINTS=N` runs the model's block runs, 20 model points and N transistor points, and `make model-sweep CORNER=...` the model's full-range transfer and INL. `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 
 The schematics of the residue block, the phase detector and the amplifier core are written by scripts in `scripts/` (`residue_schematic.py`, `pd_schematic.py`, `core_schematic.py`), which say so in the schematic; edit the script, then run it from the project root. `scripts/layout_png.py` renders the drawn core as `doc/plots/tdc_ta_core_layout.png`.
 
@@ -108,7 +108,7 @@ The schematics of the residue block, the phase detector and the amplifier core a
 
 ## Simulation time
 
-ngspice evaluates every device at every time point, and each SKY130 MOSFET brings about five equations, so a time point of the whole column (about 1,665 transistors) costs 50 to 70 ms. The solver settings come from `make convergence` (`doc/simulation.rst`): only trtol 1, reltol 1e-5 and bypass off reproduce the tight reference within 1 ps on the amplifier's intervals and within 0.2 ps on ta_gain's 10 ps step. Measured on this machine at tt_1v80_27:
+ngspice evaluates every device at every time point, and each SKY130 MOSFET brings about five equations, so a time point of the whole column (about 1,729 transistors) costs 50 to 70 ms. The solver settings come from `make convergence` (`doc/simulation.rst`): only trtol 1, reltol 1e-5 and bypass off reproduce the tight reference within 1 ps on the amplifier's intervals and within 0.2 ps on ta_gain's 10 ps step. Measured on this machine at tt_1v80_27:
 
 | Run | Cost | Notes |
 |---|---|---|

@@ -4,4 +4,4 @@
 
 **Cause.** Near the threshold the latch has only begun to regenerate when DB falls, one stage after D rises. From then on only the D side has a path to ground, and at the slow cold corner the partly discharged nodes take nanoseconds to settle.
 
-**Fix.** Not fixed yet. The codes are read long after DONE, so the ring_vernier codes stay correct, but the decision does not finish within one stage delay at ss_1v62_m40. Candidates are a DB taken two stages on, so that both paths stay open longer, or a stronger latch pair, checked against the step tracking.
+**Fix.** The tail bypass added for the STOP samplers (failure note on the sampler that hung at mid-level) keeps a path from the DB side to the tail after DB falls. The ring_vernier codes stay correct at every locked corner in CI, but the decision time at ss_1v62_m40 has not been measured again.

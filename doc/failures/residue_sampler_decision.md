@@ -4,4 +4,4 @@
 
 **Cause.** The latch regenerates slowly, and a phase that crosses its complement during the first part of the evaluation still decides it. The effective sampling instant is therefore about 150 ps after STOPS at typical, not at STOPS.
 
-**Fix.** None needed in the samplers, because the tick that the residue block selects and the phase that the controller decodes come from the same decision, so the coarse and fine counts stay consistent. The ST1 delay is set from the effective instant, so that the shortest residue stays positive, and the phase delay is kept longer than the samplers' slowest decision.
+**Fix.** None in the samplers for the late instant itself. The tick that the residue block selects and the phase that the controller decodes come from the same decision, so the coarse and fine counts stay consistent as long as that decision is complete before the delayed tick reaches its gate. The ST1 delay is set from the effective instant, so that the shortest residue stays positive, and the phase delay is kept longer than the samplers' slowest decision. Near a tick the latch once stopped regenerating altogether, which the failure note on the sampler that hung at mid-level covers.
