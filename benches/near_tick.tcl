@@ -20,7 +20,7 @@ set short_after_ns 2.0
 
 # conversions, ps before the boundary; the first is the reference
 set offsets {20 6 4 2 1 0.5}
-set convert_after_ns 9.0
+set convert_after_ns 16.0
 
 # runs at once: JOBS, or one a core while each can have 2 GB, since one run holds about 1.6 GB
 proc default_jobs {} {
