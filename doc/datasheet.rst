@@ -180,7 +180,7 @@ residue.
    :alt: Time-amplifier gain against residue at the four corners
 
 The plot is drawn by ``scripts/plot_gain.py`` from the ``ta_gain`` and ``ta_wide`` runs of the CI
-run on 95ceca3 (09:33 on 2026-12-21).
+run on 469f442 (15:07 on 2026-12-21).
 
 C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
 1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the
@@ -306,7 +306,7 @@ Known limitations
   ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
   found by the model's block runs and are not mended yet.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
-  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, 13:27).
+  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 469f442).
 - The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver

@@ -195,6 +195,18 @@ in ``signoff/pending`` under ``ci_cost``. ``make column``, ``make testmode`` and
 run it at one corner. The plan's fall-back, a sweep of three codes either side, would save about
 15% and was not enough to matter.
 
+The near-tick bench (``make near-tick``) needs no controller, so it drives the column from kit
+buffers. A free-running run gives the tick, four rounds of eight short runs (STOP plus 2 ns)
+bracket the boundary between coarse counts 15 and 16 to about 0.05 ps, and six conversions follow.
+At tt_1v80_27 a short run took about 170 CPU seconds and a conversion about 260 alone on the
+machine, and the whole bench 9,330 CPU seconds at tt_1v80_27, 14,270 at ff_1v98_m40 and 8,380 at
+ss_1v62_125 with about twelve runs sharing the eight cores (runs of 13:07, 13:11 and 14:52 on
+2026-12-21), so CI runs it at no corner. DONE comes up to 15 ns after STOP at ss_1v62_125, so a
+conversion runs 16 ns past STOP. Each whole-column ngspice run holds about 1.6 GB. Sixteen at once ran this machine's
+23 GB out of memory and the kernel killed one, so the bench starts one run a core only while each
+can have 2 GB, and ``JOBS`` caps it. The sampler bench that CI runs in its place costs about
+65 CPU seconds a corner.
+
 The CI run on a clean clone of commit 74008b8 (started 17:06 on 2026-12-20, 8 cores) took 28.2
 minutes wall and 183.7 CPU-minutes (user 182.95, system 0.79), the run on 37f200e (started
 17:37, the same code) took 25.2 minutes wall and 166.8 CPU-minutes, and the run on fb53455 (started
@@ -255,3 +267,12 @@ circuits and benches) took 37.9 minutes wall and 129.4 CPU-minutes (user 128.4, 
 126.4 CPU-minutes (user 125.5, system 0.9).
 Counted at two cores that CPU time comes to about 65 to 71 minutes wall; that is an estimate, not
 a run on such a machine.
+
+The CI run on 469f442 (started 15:07 on 2026-12-21), which adds the sampler bench at four corners
+and its planted fault (about 4 and 4 CPU-minutes), took 50.9 minutes wall and 172.9 CPU-minutes
+(user 171.7, system 1.1). For its first 23 minutes the near-tick run at ss_1v62_125 shared the
+machine with six ngspice runs at nice 19, which slows every run here, so the figure is above what
+the same commit costs alone. Counted at two cores it comes to about 87 minutes wall, inside CI's
+120; that is an estimate, not a run on such a machine. An earlier run on d1a934d (started 14:07,
+with the near-tick runs at full priority) failed: the near-tick row and the bypass fault had no
+line in ``signoff/pending`` yet.

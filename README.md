@@ -17,24 +17,26 @@ The residue block samples the ring at STOP with eight StrongARM samplers, delays
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 95ceca3, started at 09:33 on 2026-12-21, with an empty HOME; the runs of 10:21 on 550a883 and of 11:06 on df293a9 (the amplifier benches sharing one rig file), the same circuits, gave the same figures. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 469f442, started at 15:07 on 2026-12-21, with an empty HOME, on the arbiters with their tail bypass. Against the run on 95ceca3 (09:33) before the bypass, the amplifier's figures moved by 0.004 at most, the supply current by 0.4 uA and the ring ticks over a Vernier step by up to 2%. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.952 to 3.973 | ss_1v62_125 3.966 to 4.130, ss_1v62_m40 3.994 to 4.017, ff_1v98_m40 3.890 to 3.985 | 3.84 to 4.16 | CI run |
-| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.919 to 4.016 at 125 C | ss_1v62_125 3.960 to 4.070, ff at 1.98 V and 125 C 3.856 to 4.090 | 3.84 to 4.16 (own row) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.950 to 3.973 | ss_1v62_125 3.966 to 4.128, ss_1v62_m40 3.993 to 4.017, ff_1v98_m40 3.890 to 3.985 | 3.84 to 4.16 | CI run |
+| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.919 to 4.016 at 125 C | ss_1v62_125 3.961 to 4.069, ff at 1.98 V and 125 C 3.856 to 4.090 | 3.84 to 4.16 (own row) | CI run |
 | C1R above C2 when that conversion starts | 135.8 mV at 125 C | 129.8 mV ss_1v62_125, 145.2 mV ff at 1.98 V and 125 C | above 0 (own row) | CI run |
-| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.04 | 4.01 to 4.03 | 3.84 to 4.16 (own row) | CI run |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.04 | 4.01 to 4.04 | 3.84 to 4.16 (own row) | CI run |
 | Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.912 to 3.954, ss_1v62_m40 3.979 to 3.988 | 3.84 to 4.16 (own row, slow corners) | CI run |
 | Gain spread, 30 mismatch samples, extracted core | 0.65% | | 1% | CI run |
-| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.01 to 0.1 ps | 40 ps, 0.5 ps (own rows) | CI run |
+| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.04 to 0.1 ps | 40 ps, 0.5 ps (own rows) | CI run |
 | Zero-residue output interval over 30 mismatch samples | -258 to +268 ps (1 sigma 147 ps) | | 40 ps (own row) | CI run |
 | Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | 170.1 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | 169.7 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
-| Four ring ticks over one Vernier step | 15.41 | 14.98 to 17.35 | 13.5 to 18 (own row) | CI run |
+| Four ring ticks over one Vernier step | 15.71 | 14.99 to 16.90 | 13.5 to 18 (own row) | CI run |
+| STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (162 ps to spare) | 0 ss_1v62_125 (208 ps) and ff_1v98_m40 (105 ps), 1 ss_1v62_m40 (219 ps late) | 0 (own row) | CI run |
+| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB (4 LSB before the tail bypass, run of 12:51) | 0 LSB ff_1v98_m40 and ss_1v62_125; not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs of 13:07, 13:11 and 14:52 |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
@@ -122,9 +124,12 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | ta_late, one point at 125 C, four conversions over 3 us, extracted core | 61 to 66 CPU s | CI run |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
+| near_tick, one corner: a free-running run, four rounds of eight short runs and six conversions | 9,330 CPU s at tt_1v80_27, 14,270 at ff_1v98_m40 and 8,380 at ss_1v62_125 with about twelve runs sharing eight cores; about 1.6 GB a run | near-tick runs of 13:07, 13:11 and 14:52 |
+| sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 35.6 minutes wall, 126.4 CPU-minutes (user 125.5, system 0.9) | CI run on df293a9, started 11:06 on 2026-12-21 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 50.9 minutes wall, 172.9 CPU-minutes (user 171.7, system 1.1), with the near-tick run at ss_1v62_125 (six runs at nice 19) sharing the machine for its first 23 minutes | CI run on 469f442, started 15:07 on 2026-12-21 |
+| the same before the sampler bench and its fault, with nothing else on the machine | 35.6 minutes wall, 126.4 CPU-minutes (user 125.5, system 0.9) | CI run on df293a9, started 11:06 on 2026-12-21 |
 | the same, before the amplifier benches shared one rig file | 37.9 minutes wall, 129.4 CPU-minutes (user 128.4, system 1.0) | CI run on 550a883, started 10:21 on 2026-12-21 |
 | the same one commit earlier in code | 39.3 minutes wall, 140.9 CPU-minutes (user 139.9, system 1.0) | CI run on 95ceca3, started 09:33 on 2026-12-21 |
 | the same before the dummy-switch fix and ta_late | 57.9 minutes wall, 197.1 CPU-minutes (user 196.2, system 0.9) | CI run on ef835b1, started 22:38 |
