@@ -273,6 +273,8 @@ and its planted fault (about 4 and 4 CPU-minutes), took 50.9 minutes wall and 17
 (user 171.7, system 1.1). For its first 23 minutes the near-tick run at ss_1v62_125 shared the
 machine with six ngspice runs at nice 19, which slows every run here, so the figure is above what
 the same commit costs alone. Counted at two cores it comes to about 87 minutes wall, inside CI's
-120; that is an estimate, not a run on such a machine. An earlier run on d1a934d (started 14:07,
+120; that is an estimate, not a run on such a machine. The run on 69dc2d0 (started 16:00, the same circuits and benches, the same figures), with
+nothing else on the machine, took 42.6 minutes wall and 148.1 CPU-minutes (user 147.1, system
+1.0), about 74 minutes wall at two cores by the same estimate. An earlier run on d1a934d (started 14:07,
 with the near-tick runs at full priority) failed: the near-tick row and the bypass fault had no
 line in ``signoff/pending`` yet.
