@@ -1,6 +1,6 @@
 * Near-tick rig: the whole column, every input from a sky130_fd_sc_hd__buf_2 and every output
-* into one buf_2 input and 2 fF, as the controller loads them. The deck supplies VDD, VSS and the
-* sources frst_src, arm_src, start_src and stop_src.
+* into one buf_2 input and 2 fF, the most that the datasheet's Ports section allows. The deck
+* supplies VDD, VSS and the sources frst_src, arm_src, start_src and stop_src.
 .include $ROOT/spice/tdc_ring.sp
 .include $ROOT/spice/tdc_counter.sp
 .include $ROOT/spice/tdc_ta.sp

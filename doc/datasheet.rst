@@ -3,8 +3,11 @@ potter-tdc column datasheet
 
 potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight
 sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It measures the interval from START to STOP
-over a 40 ns span with a 10 ps LSB. A gated four-stage ring gives the coarse count in ticks of
-about 161 ps at typical. The residue between STOP and the next tick is widened by a phase detector,
+over a 40 ns span with a 10 ps LSB at typical conditions; at other corners the LSB follows the
+ring's tick, and the test mode measures it on each die. A gated four-stage ring gives the coarse
+count in ticks of 186 ps at typical with every output loaded as the port table allows (the mean
+of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps
+with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between STOP and the next tick is widened by a phase detector,
 amplified four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of
 40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
 code with step weights that it measures itself in a test mode. A tester reads the same test-mode
@@ -54,6 +57,12 @@ The column, ``tdc_column``:
    * - VT[23:0], DONE
      - out
      - Vernier thermometer code, and the end of the fine conversion
+
+Each output may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the
+ring's own nodes, so any more load slows the tick. At that load the tick is 185.7 ps at
+tt_1v80_27, 140.6 ps at ff_1v98_m40 and 255.9 ps at ss_1v62_125 (mean of 15 ticks after the
+ring's first rise; near-tick runs of 13:07, 13:11 and 14:52 on 2026-12-21), and the near-tick
+conversions hold their row there.
 
 The controller, ``tdc_ctrl``:
 
@@ -152,7 +161,8 @@ injected STOP by about a quarter LSB each, so that the mean of the four codes do
 where the Vernier's thresholds fall. At the end KQ holds, for each k, the sum of the four pair codes
 less the sum of the four same-phase codes, and F0Q the sum of the four same-phase codes. TVALID
 rises, and TERR reports a pair that timed out. From then on the controller weights every code with
-K_k = KQ_k / 4 rounded to the nearest integer and offsets it with F0 = F0Q / 4.
+K_k = KQ_k / 4 and offsets it with F0 = F0Q / 4, each rounded to the nearest integer (a half
+rounds up).
 
 The tester reads NWIN, KQ and F0Q and computes
 
@@ -162,10 +172,13 @@ The tester reads NWIN, KQ and F0Q and computes
     offset = F0 = F0Q / 4
 
 The LSB is the mean over the eight adjacent-phase pairs. F0 is the fine code of the least
-residue, which the controller adds to every code so that the code runs on without a step across
-each tick. An interval then reads as interval = code·LSB + t0, where t0 is the fixed delay from
-START to the ring's first tick less the least residue (a few hundred picoseconds, the same for
-every code of a die).
+residue, which the controller adds to every code, as rounded, so that the code runs on without a
+step across each tick. Over whole ring periods a code advances by K_0 + ... + K_7 as the
+controller rounds them, so an interval reads as interval = code·8·tau/(K_0 + ... + K_7) + t0 with
+those rounded counts, where t0 is the fixed delay from START to the ring's first tick less the
+least residue (a few hundred picoseconds, the same for every code of a die). LSB above, from the
+unrounded KSUM, is the mean fine step that the specification asks for. The two agree only when
+every KQ_k is a multiple of 4.
 
 Time amplifier
 --------------
@@ -216,13 +229,14 @@ arithmetic on it reads:
      - K_k = 16.00 each, KSUM = 128
    * - F0Q
      - 13
-     - F0 = 3.25
+     - F0 = 3.25 (the controller adds 3, rounded)
    * -
      -
      - LSB = 8 · 161.29 ps / 128 = 10.08 ps
 
-The LSB of the model's own full-range transfer is 10.084 ps, so the test-mode LSB agrees with it
-within 0.1%. The same record from the transistor column is the test-mode part of the column bench
+Every KQ_k here is a multiple of 4, so the code's own step, 8·tau over the rounded counts, is
+the same 10.08 ps. The LSB of the model's own full-range transfer is 10.084 ps, so the test-mode
+LSB agrees with it within 0.1%. The same record from the transistor column is the test-mode part of the column bench
 (``make testmode``), which costs several CPU-hours a corner and was last run on an earlier
 amplifier (see the README).
 
@@ -234,7 +248,8 @@ code. Its INL against a best-fit line and its DNL are listed below before and af
 correction. Before the correction the controller uses its reset weights (16 codes a tick, no
 offset). At typical the test mode also finds 16 for every pair, so the two transfers differ only
 by F0, and the residual INL and DNL are the Vernier's own quantisation pattern, which repeats every
-tick.
+tick. The model takes the free-running ring's tick spacing from the first tick after START on.
+The circuit's first ring period has not been compared with it.
 
 .. list-table::
    :header-rows: 1
@@ -281,13 +296,15 @@ block run of the coarse path, which the whole column does not reproduce closely 
 Supply current
 --------------
 
-At 1.8 V and typical, converting at 1 MS/s with 20 ns intervals, the column and the controller's
-output buffers draw 170 uA on average over whole slots (``supply`` bench, transistors, the
-controller co-simulated in Icarus). The controller's own logic is not in that figure. The
-OpenROAD flow estimates it at 2.17 mW (about 1.2 mA) at typical and 100 MHz with one net in ten
-toggling each cycle, because none of its 195 flip-flops is clock-gated yet, so a column with
-this controller would not meet the specification's 300 uA until the rarely written registers are
-gated.
+The specification's row is missed. At 1.8 V and typical, converting at 1 MS/s with 20 ns
+intervals, the column and the controller's output buffers draw 169.7 uA on average over whole
+slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on COMMIT). The
+controller is part of the converter, and its own logic draws nothing in that simulation. The
+OpenROAD flow estimates it at 2.17 mW at typical and 100 MHz with one net in ten toggling each
+cycle, about 1.2 mA at 1.8 V, because none of its 195 flip-flops is clock-gated yet. The
+``supply`` bench adds that estimate to the simulated figure, so the row reads 1377 uA, far
+over the specification's 300 uA. It stays missed until the rarely written registers are gated,
+and the routed controller has not been simulated on the kit's cell transistors.
 
 Every row
 ---------
@@ -312,4 +329,4 @@ Known limitations
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver
   settings, because one corner costs about 14 CPU-hours. Only the near-tick bench's conversions
   have.
-- The controller is not clock-gated (see Supply current).
+- The controller is not clock-gated, so the converter misses the supply row (see Supply current).

@@ -80,8 +80,9 @@ Plan review
      - The controller alone would draw about 360 uA, and d_cosim draws nothing.
      - medium
      - Controller budget of 60 uA with clock gating; the routed netlist joins the supply bench.
-     - ``supply`` measures the column with the controller's output buffers. The controller's own
-       share is pending until it is routed.
+     - ``supply`` simulates the column with the controller's output buffers and adds the
+       controller's logic from the flow's power estimate (the routed controller is not simulated
+       on transistors). The row is missed and pending until the controller is clock-gated.
    * - DR11
      - The slow cold tick is about 340 ps, not 280 ps.
      - low

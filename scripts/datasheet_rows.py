@@ -21,6 +21,8 @@ EXTRACTED = {'ta_gain', 'ta_gain_spread', 'ta_gain_tight', 'ta_edges_st2', 'ta_e
 MODEL = {'model_agreement', 'model_inl'}
 LOGIC = {'logic_bench', 'logic_reset'}
 ROUTED = {'flow_routing', 'flow_setup', 'flow_hold'}
+# rows whose figure adds an estimate to a simulated part, with the text that splits them
+ESTIMATED = {'supply_current'}
 
 
 def source(row):
@@ -32,6 +34,8 @@ def source(row):
         return 'RTL, Icarus'
     if row in ROUTED:
         return 'routed netlist'
+    if row in ESTIMATED:
+        return 'schematic and flow estimate'
     return 'schematic'
 
 
@@ -81,6 +85,33 @@ def figure_text(row, values, wheres):
     return text + ' (' + ', '.join(corners) + ')'
 
 
+def log_figures(path, names):
+    """The named 'name = value' lines of a bench's log; a missing log or line stops the table."""
+    if not os.path.exists(path):
+        sys.exit(f'no log {path}')
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split(' = ')
+            if len(parts) == 2 and parts[0].strip() in names:
+                found[parts[0].strip()] = float(parts[1])
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"{path} has no {', '.join(missing)}")
+    return found
+
+
+def supply_text(row, values, wheres, build):
+    """The supply figure split into the simulated column and the controller's estimated logic."""
+    corner = wheres[0].split(' ')[0]
+    log = os.path.join(build, 'signoff', 'potter_tdc', 'spec', 'supply', corner, 'run.log')
+    parts = log_figures(log, ['idd_column_ua', 'ctrl_logic_uw'])
+    verdict = 'far over' if values[0] > 2 * row['max'] else ('over' if values[0] > row['max'] else 'within')
+    return (f"column and the controller's output buffers {parts['idd_column_ua']:.1f} uA; with the "
+            f"controller's logic (flow estimate {parts['ctrl_logic_uw'] / 1000:.2f} mW) {values[0]:.0f} uA, "
+            f"{verdict} {row['max']:g} uA ({corner})")
+
+
 def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
@@ -98,9 +129,14 @@ def main():
         for row in rows_of(path):
             found = values.get(row['name'], [])
             numbers = [v for v, _ in found]
+            wheres = [w for _, w in found]
+            if row['name'] in ESTIMATED and numbers:
+                figure = supply_text(row, numbers, wheres, build)
+            else:
+                figure = figure_text(row, numbers, wheres)
             lines += [f"   * - {row['about']} ({row['name']})",
                       f'     - {limit_text(row)}',
-                      f'     - {figure_text(row, numbers, [w for _, w in found])}',
+                      f'     - {figure}',
                       f"     - {source(row['name'])}",
                       f'     - {status(row, numbers)}']
     with open('doc/datasheet_rows.rst', 'w') as handle:

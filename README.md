@@ -1,6 +1,6 @@
 # potter-tdc
 
-potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves 10 ps over a 40 ns span. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8 (about 161 ps at typical, from the model's block runs). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
+potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves a 10 ps LSB at typical conditions over a 40 ns span; at other corners the LSB follows the ring's tick, and the test mode measures it on each die. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8: 186 ps at typical with every output loaded as allowed below (the mean of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
 
 ```
  START ─┬─ tdc_ring (4 stages, 8 phases PH) ── tdc_counter (5-bit ripple) ── CNT, MSB
@@ -12,6 +12,8 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
 ```
 
 The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives. ST1 takes the same path from the STOP line, so the residue is the time from STOP to that tick plus an offset a of about 30 ps. In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a + tau_k and the same-phase conversion measures a.
+
+Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the ring's own nodes, so any more load slows the tick. At that load the tick is 185.7 ps at tt_1v80_27, 140.6 ps at ff_1v98_m40 and 255.9 ps at ss_1v62_125 (near-tick runs of 13:07, 13:11 and 14:52 on 2026-12-21).
 
 ## Results
 
@@ -32,7 +34,7 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | 169.7 uA, column and the controller's output buffers (the flow estimates the controller's own logic at 2.17 mW, see below) | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.7 uA; with the controller's logic (flow estimate 2.17 mW) 1377 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.71 | 14.99 to 16.90 | 13.5 to 18 (own row) | CI run |
 | STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (162 ps to spare) | 0 ss_1v62_125 (208 ps) and ff_1v98_m40 (105 ps), 1 ss_1v62_m40 (219 ps late) | 0 (own row) | CI run |
@@ -41,7 +43,7 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
 | Model against transistors, typical sweep across one coarse boundary | 3 LSB at most over 6 of the 20 points | | 1 LSB | make model POINTS=6, run of 21:42 |
-| Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | not measured (residue block faults, see Model) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 |
+| Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction (the model's first ring period is not compared with the circuit, see Model) | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | not measured (residue block faults, see Model) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 |
 | Dither step, PWL-driven pair conversions at the converged settings | 2.52 ps | 2.06 ps ff_1v98_m40, 3.23 ps ss_1v62_m40, 3.14 ps ss_1v62_125 | 0.2375 to 0.2625 LSB (own row, read by the column bench) | runs of 14:05 to 14:20 |
 | Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
 | Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
@@ -56,13 +58,13 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 ### Model
 
-`model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
+`model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The model takes the free-running ring's tick spacing from the first tick after START on. The circuit's first ring period has not been compared with it. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
 
 The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 and ss_1v62_125 the ring freezes nine and eight ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
 
 ### Controller through the flow
 
-`make flow` (the `flow` bench, `benches/flow.tcl`) runs the kit's stock OpenROAD flow on `tdc_ctrl` at 100 MHz with the slow and fast Liberty (`flow/config.mk`, `flow/constraint.sdc`) and times the final netlist with its extracted parasitics, one corner at a time, with a 5% derate. In the run of 21:02 the route was clean, setup slack was +0.45 ns at the slow corner and +6.55 ns at the fast one, and hold slack +0.59 and +0.14 ns. The code arithmetic needed 27 ns at the slow corner, so CODE and CRS now load four cycles after capture, under a multicycle constraint. The controller came out at 2,307 cells on 22,200 um2. The flow estimates its power at 2.17 mW at typical with one net in ten toggling each cycle: its 195 flip-flops are clocked every cycle with no gating, against the 60 uA that the plan gives it. That estimate is not part of the supply figure, which covers the column and the controller's output buffers (`signoff/pending`, supply_controller).
+`make flow` (the `flow` bench, `benches/flow.tcl`) runs the kit's stock OpenROAD flow on `tdc_ctrl` at 100 MHz with the slow and fast Liberty (`flow/config.mk`, `flow/constraint.sdc`) and times the final netlist with its extracted parasitics, one corner at a time, with a 5% derate. In the run of 21:02 the route was clean, setup slack was +0.45 ns at the slow corner and +6.55 ns at the fast one, and hold slack +0.59 and +0.14 ns. The code arithmetic needed 27 ns at the slow corner, so CODE and CRS now load four cycles after capture, under a multicycle constraint. The controller came out at 2,307 cells on 22,200 um2. The flow estimates its power at 2.17 mW at typical with one net in ten toggling each cycle: its 195 flip-flops are clocked every cycle with no gating, against the 60 uA that the plan gives it. The `supply` bench adds that estimate, at 1.8 V over the whole slot, to the simulated current of the column and the controller's output buffers, so the supply row is missed (`signoff/pending`, supply_current).
 
 ### Crossed corners
 

@@ -8,6 +8,8 @@ We place every ring tick in time. START (or WIN in test mode) releases the ring,
 
     t(n) = t(0) + (n div 8)·T + tick_1 + ... + tick_(n mod 8),   T = tick_0 + ... + tick_7
 
+The model takes the free-running ring's tick spacing from the first tick after START on. The circuit's first ring period has not been compared with it.
+
 PH shows the phase of the last tick and the three before it high, and CNT counts the rises of PH0 in five bits. After reset PH reads 0xF0 and CNT 0.
 
 A STOP is taken only while the START latch is set, so a STOP pulse that ends before START is ignored and one still high at START is taken at START. SP1 is the first tick n with t(n) > t_STOP + `sample`, and SMP shows the ring state of tick n - 1. The ring holds its state from `freeze` after t(n) until FRST. The fine path then works on times:
