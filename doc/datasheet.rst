@@ -7,9 +7,9 @@ over a 40 ns span with a 10 ps LSB at typical conditions; at other corners the L
 ring's tick, and the test mode measures it on each die. A gated four-stage ring gives the coarse
 count in ticks of 186 ps at typical with every output loaded as the port table allows (the mean
 of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps
-with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between STOP and the next tick is widened by a phase detector,
-amplified four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of
-40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
+with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between
+STOP and the next tick is widened by a phase detector, amplified four times by a charge-ratio
+time amplifier, and quantised by a 24-stage Vernier of 40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
 code with step weights that it measures itself in a test mode. A tester reads the same test-mode
 record to derive each die's LSB and offset with no picosecond equipment.
 
@@ -236,9 +236,9 @@ arithmetic on it reads:
 
 Every KQ_k here is a multiple of 4, so the code's own step, 8·tau over the rounded counts, is
 the same 10.08 ps. The LSB of the model's own full-range transfer is 10.084 ps, so the test-mode
-LSB agrees with it within 0.1%. The same record from the transistor column is the test-mode part of the column bench
-(``make testmode``), which costs several CPU-hours a corner and was last run on an earlier
-amplifier (see the README).
+LSB agrees with it within 0.1%. The same record from the transistor column is the test-mode part
+of the column bench (``make testmode``), which costs several CPU-hours a corner and was last run
+on an earlier amplifier (see the README).
 
 Linearity
 ---------
@@ -298,13 +298,13 @@ Supply current
 
 The specification's row is missed. At 1.8 V and typical, converting at 1 MS/s with 20 ns
 intervals, the column and the controller's output buffers draw 169.7 uA on average over whole
-slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on COMMIT). The
+slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on 7448fc3). The
 controller is part of the converter, and its own logic draws nothing in that simulation. The
 OpenROAD flow estimates it at 2.17 mW at typical and 100 MHz with one net in ten toggling each
 cycle, about 1.2 mA at 1.8 V, because none of its 195 flip-flops is clock-gated yet. The
 ``supply`` bench adds that estimate to the simulated figure, so the row reads 1377 uA, far
-over the specification's 300 uA. It stays missed until the rarely written registers are gated,
-and the routed controller has not been simulated on the kit's cell transistors.
+over the specification's 300 uA. It stays missed until the rarely written registers are gated.
+The routed controller has not been simulated on the kit's cell transistors.
 
 Every row
 ---------
@@ -323,7 +323,7 @@ Known limitations
   ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
   found by the model's block runs and are not mended yet.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
-  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 469f442).
+  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 7448fc3).
 - The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver

@@ -278,3 +278,10 @@ nothing else on the machine, took 42.6 minutes wall and 148.1 CPU-minutes (user 
 1.0), about 74 minutes wall at two cores by the same estimate. An earlier run on d1a934d (started 14:07,
 with the near-tick runs at full priority) failed: the near-tick row and the bypass fault had no
 line in ``signoff/pending`` yet.
+
+The CI run on 7448fc3 (started 17:36 on 2026-12-21), whose supply bench adds the controller's
+estimated logic current to its figure in arithmetic only, with the same circuits and benches
+otherwise, took 36.2 minutes wall and 123.0 CPU-minutes (user 122.0, system 0.9) with nothing else
+on the machine, about 62 minutes wall at two cores by the same estimate. Its CPU time is 25
+CPU-minutes under the run on 69dc2d0 for the same simulations; the per-bench times of the two runs
+were not compared.

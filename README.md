@@ -1,6 +1,6 @@
 # potter-tdc
 
-potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It resolves a 10 ps LSB at typical conditions over a 40 ns span; at other corners the LSB follows the ring's tick, and the test mode measures it on each die. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8: 186 ps at typical with every output loaded as allowed below (the mean of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
+potter-tdc is one column of a two-step time-to-digital converter for a SPAD time-of-flight sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It measures intervals over a 40 ns span with a 10 ps LSB at typical conditions; at other corners the LSB follows the ring's tick, and the test mode measures it on each die. START releases a gated four-stage ring oscillator whose eight phases and five-bit counter give the coarse count, in ticks of tau = T/8: 186 ps at typical with every output loaded as allowed below (the mean of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between STOP and the next tick is widened by a phase detector with a fixed reset delay and amplified four times by a charge-ratio time amplifier: matched PMOS cascode sources charge C1 (200 fF) and then hold it, while C2 = 4·C1 keeps charging, and a comparator marks where C2 crosses C1's level, so the gain is set by a capacitor ratio. A 24-stage Vernier of 40 ps steps digitises the amplified interval. A test mode lets a tester derive each die's LSB and offset with no picosecond equipment, and the controller uses its step counts to correct every code.
 
 ```
  START ─┬─ tdc_ring (4 stages, 8 phases PH) ── tdc_counter (5-bit ripple) ── CNT, MSB
@@ -19,7 +19,7 @@ Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 469f442, started at 15:07 on 2026-12-21, with an empty HOME, on the arbiters with their tail bypass. Against the run on 95ceca3 (09:33) before the bypass, the amplifier's figures moved by 0.004 at most, the supply current by 0.4 uA and the ring ticks over a Vernier step by up to 2%. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 7448fc3, started at 17:36 on 2026-12-21, with an empty HOME, on the arbiters with their tail bypass. Against the run on 469f442 (15:07), the datasheet's row table reads the same figures except the supply row, whose bench now adds the controller's logic from the flow's estimate. Against the run on 95ceca3 (09:33) before the bypass, the amplifier's figures moved by 0.004 at most, the supply current by 0.4 uA and the ring ticks over a Vernier step by up to 2%. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
@@ -130,7 +130,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 42.6 minutes wall, 148.1 CPU-minutes (user 147.1, system 1.0), with nothing else on the machine | CI run on 69dc2d0, started 16:00 on 2026-12-21, the same figures as the run on 469f442 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
+| the same on 69dc2d0 | 42.6 minutes wall, 148.1 CPU-minutes (user 147.1, system 1.0), with nothing else on the machine | CI run on 69dc2d0, started 16:00 on 2026-12-21, the same figures as the run on 469f442 |
 | the same on 469f442 | 50.9 minutes wall, 172.9 CPU-minutes (user 171.7, system 1.1), with the near-tick run at ss_1v62_125 (six runs at nice 19) sharing the machine for its first 23 minutes | CI run on 469f442, started 15:07 on 2026-12-21 |
 | the same before the sampler bench and its fault, with nothing else on the machine | 35.6 minutes wall, 126.4 CPU-minutes (user 125.5, system 0.9) | CI run on df293a9, started 11:06 on 2026-12-21 |
 | the same, before the amplifier benches shared one rig file | 37.9 minutes wall, 129.4 CPU-minutes (user 128.4, system 1.0) | CI run on 550a883, started 10:21 on 2026-12-21 |
