@@ -21,8 +21,7 @@ EXTRACTED = {'ta_gain', 'ta_gain_spread', 'ta_gain_tight', 'ta_edges_st2', 'ta_e
 MODEL = {'model_agreement', 'model_inl'}
 LOGIC = {'logic_bench', 'logic_reset'}
 ROUTED = {'flow_routing', 'flow_setup', 'flow_hold'}
-# rows whose figure adds an estimate to a simulated part, with the text that splits them
-ESTIMATED = {'supply_current'}
+# rows whose figure adds an estimate to a simulated part (ESTIMATED, below the text makers)
 
 
 def source(row):
@@ -112,6 +111,10 @@ def supply_text(row, values, wheres, build):
             f"{verdict} {row['max']:g} uA ({corner})")
 
 
+# each such row with the function that writes its figure split into its parts
+ESTIMATED = {'supply_current': supply_text}
+
+
 def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
@@ -131,7 +134,7 @@ def main():
             numbers = [v for v, _ in found]
             wheres = [w for _, w in found]
             if row['name'] in ESTIMATED and numbers:
-                figure = supply_text(row, numbers, wheres, build)
+                figure = ESTIMATED[row['name']](row, numbers, wheres, build)
             else:
                 figure = figure_text(row, numbers, wheres)
             lines += [f"   * - {row['about']} ({row['name']})",
