@@ -5,12 +5,11 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
 sensor, in SKY130 at 1.62 to 1.98 V and -40 to 125 C. It measures the interval from START to STOP
 over a 40 ns span with a 10 ps LSB at typical conditions; at other corners the LSB follows the
 ring's tick, and the test mode measures it on each die. A gated four-stage ring gives the coarse
-count in ticks of 186 ps at typical with every output loaded as the port table allows (the mean
-of 15 ticks after the ring's first rise, near-tick run of 13:07 on 2026-12-21), or about 161 ps
-with nothing on the outputs (the model's block runs of 21:44 on 2026-12-20). The residue between
-STOP and the next tick is widened by a phase detector, amplified four times by a charge-ratio
-time amplifier, and quantised by a 24-stage Vernier of 40 ps steps. The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a
-code with step weights that it measures itself in a test mode. A tester reads the same test-mode
+count in ticks of 186 ps at typical with every output loaded as the port table allows (see
+Ports), or about 161 ps with nothing on the outputs (the model's block runs of 21:44 on
+2026-12-20). The residue between STOP and the next tick is widened by a phase detector, amplified
+four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of 40 ps steps.
+The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a code with step weights that it measures itself in a test mode. A tester reads the same test-mode
 record to derive each die's LSB and offset with no picosecond equipment.
 
 Figures in this datasheet come from three sources, and each table says which: the schematic with
