@@ -9,8 +9,9 @@ count in ticks of 186 ps at typical with every output loaded as the port table a
 Ports), or about 161 ps with nothing on the outputs (the model's block runs of 21:44 on
 2026-12-20). The residue between STOP and the next tick is widened by a phase detector, amplified
 four times by a charge-ratio time amplifier, and quantised by a 24-stage Vernier of 40 ps steps.
-The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a code with step weights that it measures itself in a test mode. A tester reads the same test-mode
-record to derive each die's LSB and offset with no picosecond equipment.
+The controller, ``tdc_ctrl``, sequences the column and turns its raw counts into a code with step
+weights that it measures itself in a test mode. A tester reads the same test-mode record to derive
+each die's LSB and offset with no picosecond equipment.
 
 Figures in this datasheet come from three sources, and each table says which: the schematic with
 estimated wire loads, the drawn and extracted amplifier core, or the real-number model whose

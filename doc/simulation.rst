@@ -202,8 +202,8 @@ At tt_1v80_27 a short run took about 170 CPU seconds and a conversion about 260 
 machine, and the whole bench 9,330 CPU seconds at tt_1v80_27, 14,270 at ff_1v98_m40 and 8,380 at
 ss_1v62_125 with about twelve runs sharing the eight cores (runs of 13:07, 13:11 and 14:52 on
 2026-12-21), so CI runs it at no corner. DONE comes up to 15 ns after STOP at ss_1v62_125, so a
-conversion runs 16 ns past STOP. Each whole-column ngspice run holds about 1.6 GB. Sixteen at once ran this machine's
-23 GB out of memory and the kernel killed one, so the bench starts one run a core only while each
+conversion runs 16 ns past STOP. Each whole-column ngspice run holds about 1.6 GB. Sixteen at
+once ran this machine's 23 GB out of memory and the kernel killed one, so the bench starts one run a core only while each
 can have 2 GB, and ``JOBS`` caps it. The sampler bench that CI runs in its place costs about
 65 CPU seconds a corner.
 
@@ -273,10 +273,10 @@ and its planted fault (about 4 and 4 CPU-minutes), took 50.9 minutes wall and 17
 (user 171.7, system 1.1). For its first 23 minutes the near-tick run at ss_1v62_125 shared the
 machine with six ngspice runs at nice 19, which slows every run here, so the figure is above what
 the same commit costs alone. Counted at two cores it comes to about 87 minutes wall, inside CI's
-120; that is an estimate, not a run on such a machine. The run on 69dc2d0 (started 16:00, the same circuits and benches, the same figures), with
-nothing else on the machine, took 42.6 minutes wall and 148.1 CPU-minutes (user 147.1, system
-1.0), about 74 minutes wall at two cores by the same estimate. An earlier run on d1a934d (started 14:07,
-with the near-tick runs at full priority) failed: the near-tick row and the bypass fault had no
+120; that is an estimate, not a run on such a machine. The run on 69dc2d0 (started 16:00, the
+same circuits and benches, the same figures), with nothing else on the machine, took 42.6 minutes
+wall and 148.1 CPU-minutes (user 147.1, system 1.0), about 74 minutes wall at two cores by the same
+estimate. An earlier run on d1a934d (started 14:07, with the near-tick runs at full priority) failed: the near-tick row and the bypass fault had no
 line in ``signoff/pending`` yet.
 
 The CI run on 7448fc3 (started 17:36 on 2026-12-21), whose supply bench adds the controller's
