@@ -284,4 +284,6 @@ estimated logic current to its figure in arithmetic only, with the same circuits
 otherwise, took 36.2 minutes wall and 123.0 CPU-minutes (user 122.0, system 0.9) with nothing else
 on the machine, about 62 minutes wall at two cores by the same estimate. Its CPU time is 25
 CPU-minutes under the run on 69dc2d0 for the same simulations; the per-bench times of the two runs
-were not compared.
+were not compared. The run on 73fe125 (started 18:18, documents changed only) took 40.0 minutes
+wall and 140.0 CPU-minutes (user 138.9, system 1.0), so the same benches vary by about 20% from
+run to run here.

@@ -130,7 +130,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 40.0 minutes wall, 140.0 CPU-minutes (user 138.9, system 1.0), with nothing else on the machine | CI run on 73fe125, started 18:18 on 2026-12-21, the same benches and figures as the run on 7448fc3 |
+| the same on 7448fc3 | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
 | the same on 69dc2d0 | 42.6 minutes wall, 148.1 CPU-minutes (user 147.1, system 1.0), with nothing else on the machine | CI run on 69dc2d0, started 16:00 on 2026-12-21, the same figures as the run on 469f442 |
 | the same on 469f442 | 50.9 minutes wall, 172.9 CPU-minutes (user 171.7, system 1.1), with the near-tick run at ss_1v62_125 (six runs at nice 19) sharing the machine for its first 23 minutes | CI run on 469f442, started 15:07 on 2026-12-21 |
 | the same before the sampler bench and its fault, with nothing else on the machine | 35.6 minutes wall, 126.4 CPU-minutes (user 125.5, system 0.9) | CI run on df293a9, started 11:06 on 2026-12-21 |
