@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl transfer testmode column near-tick convergence crossed core flow model model-sweep unit signoff test clean
+.PHONY: all netlists rtl transfer testmode column near-tick steady-tick convergence crossed core flow model model-sweep unit signoff test clean
 
 all: netlists rtl core
 
@@ -39,6 +39,10 @@ column: all
 JOBS ?= 0
 near-tick: all
 	signoff sim $(CONFIG) near_tick --corner $(CORNER) -D near_tick_corners=$(CORNER) -D near_tick_jobs=$(JOBS)
+
+# the test mode, then conversions 10 to 15 ps apart across a boundary once the ring runs steadily
+steady-tick: all
+	signoff sim $(CONFIG) steady_tick --corner $(CORNER) -D steady_tick_corners=$(CORNER) -D steady_tick_jobs=$(JOBS)
 
 # solver settings of the timing benches against a tight reference, at typical and fast
 convergence: all

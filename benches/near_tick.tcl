@@ -2,7 +2,7 @@
 #
 #   tclsh benches/near_tick.tcl CORNERS [JOBS]
 set root [pwd]
-foreach script {tdc_blocks tdc_code tdc_figures} {
+foreach script {tdc_blocks tdc_code tdc_figures tdc_rig} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -12,121 +12,18 @@ set start_ns 27.0
 # the tick between coarse counts 15 and 16, the 16th ring rise after START
 set tick_rise 15
 
-# boundary search: a free-running ring, then rounds of short runs
+# boundary search: a free-running ring, then rounds of short runs. The first round's STOP
+# times lie 1.75 to 3.25 ticks before the tick (both from the sources' edges), inside one tick
+# of the boundary, which the input buffers, the STOP-to-STOPS delay and the samplers' decision
+# point after STOPS put 2.4 to 2.6 ticks before it at tt_1v80_27, ss_1v62_125 and ff_1v98_m40.
 set locate_points 8
 set locate_rounds 4
-set locate_first {2.25 3.5}
+set locate_first {1.75 3.25}
 set short_after_ns 2.0
 
 # conversions, ps before the boundary; the first is the reference
 set offsets {20 6 4 2 1 0.5}
 set convert_after_ns 16.0
-
-# runs at once: JOBS, or one a core while each can have 2 GB, since one run holds about 1.6 GB
-proc default_jobs {} {
-    set cores [exec env -u OMP_NUM_THREADS nproc]
-    set handle [open /proc/meminfo]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^MemAvailable:\s+(\d+) kB$} $text - available]} {
-        error "/proc/meminfo gives no MemAvailable"
-    }
-    return [expr {max(1, min($cores, $available / 2000000))}]
-}
-
-proc deck {dir name stop_ps end_ns} {
-    global root start_ns
-    file mkdir $dir
-    set rig [open [file join $root benches near_tick_rig.sp]]
-    set text [string map [list {$ROOT} $root] [read $rig]]
-    close $rig
-    set handle [open [file join $dir near_tick_rig.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-
-    set saves {v(START) v(STOP) v(xcol.STOPS) v(xcol.ST1) v(xcol.SP1) v(DONE)}
-    foreach prefix {PH SMP} {
-        for {set k 0} {$k < 8} {incr k} {
-            lappend saves "v($prefix$k)"
-        }
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        lappend saves "v(CNT$k)"
-    }
-    for {set k 0} {$k < 24} {incr k} {
-        lappend saves "v(VT$k)"
-    }
-    set stop [expr {$stop_ps eq "" ? "" : [format "%.4fp" [expr {$start_ns * 1000.0 + $stop_ps}]]}]
-    set lines [list \
-        "potter-tdc near-tick conversion $name" \
-        ".include \"$::env(SIGNOFF_HEADER)\"" \
-        ".include \"$::env(SIGNOFF_NETLIST)\"" \
-        ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"" \
-        ".include \"[file join $dir near_tick_rig.sp]\"" \
-        ".include \"[file join $root benches timing_options.sp]\"" \
-        "vdd VDD 0 {vdd}" \
-        "vss VSS 0 0" \
-        "vfrst frst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)" \
-        "varm arm_src 0 pwl(0 0 2n 0 2.1n {vdd})" \
-        "vstart start_src 0 pwl(0 0 ${start_ns}n 0 [expr {$start_ns + 0.1}]n {vdd})" \
-        [expr {$stop eq "" ? "vstop stop_src 0 0" : "vstop stop_src 0 pwl(0 0 $stop 0 {$stop + 100p} {vdd})"}] \
-        ".save [join $saves { }]" \
-        [format ".tran 20p %.4fn 0 20p" $end_ns] \
-        ".control" \
-        "run" \
-        "rusage all" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.txt [join $saves { }]" \
-        ".endc" \
-        ".end"]
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-}
-
-# Runs decks {dir name} at most $jobs at a time. Returns {waves cpu_s} for each.
-proc run_all {decks} {
-    global jobs
-    set pending $decks
-    set running {}
-    set results [dict create]
-    while {[llength $pending] || [dict size $running]} {
-        while {[llength $pending] && [dict size $running] < $jobs} {
-            lassign [lindex $pending 0] dir name
-            set pending [lrange $pending 1 end]
-            set channel [open |[list sh -c "cd [list $dir] && exec ngspice -b $name.sp > $name.log 2>&1"] r]
-            fconfigure $channel -blocking 0
-            dict set running $channel [list $dir $name]
-            fileevent $channel readable [list set ::done $channel]
-        }
-        vwait ::done
-        set channel $::done
-        read $channel
-        if {![eof $channel]} {
-            continue
-        }
-        lassign [dict get $running $channel] dir name
-        dict unset running $channel
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message]} {
-            error "ngspice failed on $dir/$name: $message"
-        }
-        set handle [open [file join $dir $name.log]]
-        set text [read $handle]
-        close $handle
-        if {[regexp -line {^(Error|ERROR).*$} $text line]} {
-            error "ngspice reported in $dir/$name: $line"
-        }
-        set times [regexp -all -inline {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text]
-        if {[llength $times] == 0} {
-            error "$dir/$name: the log has no rusage report"
-        }
-        dict set results [list $dir $name] \
-            [list [tdc_blocks::read_waves [file join $dir $name.txt]] [lindex $times end]]
-    }
-    return [lmap deck $decks {dict get $results $deck}]
-}
 
 set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
 set cpu 0.0
@@ -143,7 +40,7 @@ if {[lindex $argv 0] eq ""} {
 }
 set jobs [lindex $argv 1]
 if {$jobs eq "" || $jobs == 0} {
-    set jobs [default_jobs]
+    set jobs [tdc_rig::default_jobs]
 } elseif {![string is entier -strict $jobs] || $jobs < 0} {
     error "JOBS must be a count, not \"$jobs\""
 }
@@ -155,8 +52,8 @@ set top $::env(SIGNOFF_DIR)
 
 # free-running ring: the rise of the tick and the mean tick
 set dir [file join $top free]
-deck $dir free "" [expr {$start_ns + 6.0}]
-lassign [lindex [run_all [list [list $dir free]]] 0] waves seconds
+tdc_rig::deck $dir free [tdc_rig::normal_sources $start_ns ""] [expr {$start_ns + 6.0}]
+lassign [lindex [tdc_rig::run_all [list [list $dir free]] $jobs] 0] waves seconds
 set cpu [expr {$cpu + $seconds}]
 set t_start [tdc_blocks::first_rise $waves START $level]
 set rises [tdc_blocks::phase_rises $waves $level $t_start]
@@ -192,12 +89,13 @@ while {$rounds_left > 0} {
     set decks {}
     foreach stop $stops {
         set dir [file join $top locate$round [format %.4f $stop]]
-        deck $dir short $stop [expr {$start_ns + $stop / 1000.0 + $short_after_ns}]
+        tdc_rig::deck $dir short [tdc_rig::normal_sources $start_ns $stop] \
+            [expr {$start_ns + $stop / 1000.0 + $short_after_ns}]
         lappend decks [list $dir short]
     }
     set below {}
     set above {}
-    foreach stop $stops result [run_all $decks] {
+    foreach stop $stops result [tdc_rig::run_all $decks $jobs] {
         lassign $result waves seconds
         set cpu [expr {$cpu + $seconds}]
         set p [stop_phase $waves]
@@ -250,34 +148,22 @@ set decks {}
 foreach offset $offsets {
     set stop [expr {$low - $offset}]
     set dir [file join $top [format "convert_%s" $offset]]
-    deck $dir convert $stop [expr {$start_ns + $stop / 1000.0 + $convert_after_ns}]
+    tdc_rig::deck $dir convert [tdc_rig::normal_sources $start_ns $stop] \
+        [expr {$start_ns + $stop / 1000.0 + $convert_after_ns}]
     lappend decks [list $dir convert]
 }
 set codes {}
 set residues {}
-foreach offset $offsets result [run_all $decks] {
+foreach offset $offsets result [tdc_rig::run_all $decks $jobs] {
     lassign $result waves seconds
     set cpu [expr {$cpu + $seconds}]
     lassign [tdc_blocks::wave $waves DONE] times
-    set end [lindex $times end]
-    if {[tdc_blocks::level_at $waves DONE $end] < $level} {
+    set out [tdc_rig::readout $waves [lindex $times end] $level]
+    if {![dict get $out done]} {
         error "no DONE $convert_after_ns ns after STOP at $offset ps before the boundary"
     }
-    set count 0
-    for {set k 0} {$k < 5} {incr k} {
-        if {[tdc_blocks::level_at $waves CNT$k $end] > $level} {
-            incr count [expr {1 << $k}]
-        }
-    }
-    set c [tdc_code::coarse 0 $count [tdc_blocks::state_at $waves PH $end $level] \
-        [tdc_blocks::state_at $waves SMP $end $level]]
-    set word 0
-    for {set k 0} {$k < 24} {incr k} {
-        if {[tdc_blocks::level_at $waves VT$k $end] > $level} {
-            incr word [expr {1 << $k}]
-        }
-    }
-    set f [tdc_code::ones $word]
+    set c [dict get $out c]
+    set f [dict get $out f]
     if {$c != $tick_rise} {
         error "STOP $offset ps before the boundary gave coarse count $c, not $tick_rise"
     }

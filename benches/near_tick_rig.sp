@@ -1,25 +1,25 @@
-* Near-tick rig: the whole column, every input from a sky130_fd_sc_hd__buf_2 and every output
-* into one buf_2 input and 2 fF, the most that the datasheet's Ports section allows. The deck
-* supplies VDD, VSS and the sources frst_src, arm_src, start_src and stop_src.
+* Rig of the near-tick and steady-tick benches: the whole column, every input from a
+* sky130_fd_sc_hd__buf_2 and every output into one buf_2 input and 2 fF, the most that the
+* datasheet's Ports section allows. The deck supplies VDD, VSS and every source named *_src.
 .include $ROOT/spice/tdc_ring.sp
 .include $ROOT/spice/tdc_counter.sp
 .include $ROOT/spice/tdc_ta.sp
 .include $ROOT/spice/tdc_vernier.sp
 .include $ROOT/spice/tdc_column.sp
 
-* inputs: FRST, ARM, START and STOP switch; the test-mode inputs stay low
+* inputs
 xbfrst frst_src VSS VSS VDD VDD FRST sky130_fd_sc_hd__buf_2
 xbarm arm_src VSS VSS VDD VDD ARM sky130_fd_sc_hd__buf_2
 xbstart start_src VSS VSS VDD VDD START sky130_fd_sc_hd__buf_2
 xbstop stop_src VSS VSS VDD VDD STOP sky130_fd_sc_hd__buf_2
-xbtm VSS VSS VSS VDD VDD TM sky130_fd_sc_hd__buf_2
-xbsel0 VSS VSS VSS VDD VDD TM_SEL0 sky130_fd_sc_hd__buf_2
-xbsel1 VSS VSS VSS VDD VDD TM_SEL1 sky130_fd_sc_hd__buf_2
-xbsel2 VSS VSS VSS VDD VDD TM_SEL2 sky130_fd_sc_hd__buf_2
-xbsame VSS VSS VSS VDD VDD TM_SAME sky130_fd_sc_hd__buf_2
-xbdith0 VSS VSS VSS VDD VDD TM_DITHER0 sky130_fd_sc_hd__buf_2
-xbdith1 VSS VSS VSS VDD VDD TM_DITHER1 sky130_fd_sc_hd__buf_2
-xbwin VSS VSS VSS VDD VDD WIN sky130_fd_sc_hd__buf_2
+xbtm tm_src VSS VSS VDD VDD TM sky130_fd_sc_hd__buf_2
+xbsel0 sel0_src VSS VSS VDD VDD TM_SEL0 sky130_fd_sc_hd__buf_2
+xbsel1 sel1_src VSS VSS VDD VDD TM_SEL1 sky130_fd_sc_hd__buf_2
+xbsel2 sel2_src VSS VSS VDD VDD TM_SEL2 sky130_fd_sc_hd__buf_2
+xbsame same_src VSS VSS VDD VDD TM_SAME sky130_fd_sc_hd__buf_2
+xbdith0 dith0_src VSS VSS VDD VDD TM_DITHER0 sky130_fd_sc_hd__buf_2
+xbdith1 dith1_src VSS VSS VDD VDD TM_DITHER1 sky130_fd_sc_hd__buf_2
+xbwin win_src VSS VSS VDD VDD WIN sky130_fd_sc_hd__buf_2
 
 xcol VDD VSS START STOP ARM FRST TM TM_SEL0 TM_SEL1 TM_SEL2 TM_SAME TM_DITHER0 TM_DITHER1 WIN
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CNT0 CNT1 CNT2 CNT3 CNT4 SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7

@@ -17,14 +17,14 @@ xring vdd vss run rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tdc_ring
 xcnt vdd vss rst ph0 cnt0 cnt1 cnt2 cnt3 cnt4 tdc_counter
 
 * phase loads: STOP samplers and one kit inverter a phase
-xsmp0 vdd vss stop ph0 ph4 smp0 smpb0 tdc_arbiter
-xsmp1 vdd vss stop ph1 ph5 smp1 smpb1 tdc_arbiter
-xsmp2 vdd vss stop ph2 ph6 smp2 smpb2 tdc_arbiter
-xsmp3 vdd vss stop ph3 ph7 smp3 smpb3 tdc_arbiter
-xsmp4 vdd vss stop ph4 ph0 smp4 smpb4 tdc_arbiter
-xsmp5 vdd vss stop ph5 ph1 smp5 smpb5 tdc_arbiter
-xsmp6 vdd vss stop ph6 ph2 smp6 smpb6 tdc_arbiter
-xsmp7 vdd vss stop ph7 ph3 smp7 smpb7 tdc_arbiter
+xsmp0 vdd vss stop ph0 ph4 smp0 smpb0 tdc_sampler
+xsmp1 vdd vss stop ph1 ph5 smp1 smpb1 tdc_sampler
+xsmp2 vdd vss stop ph2 ph6 smp2 smpb2 tdc_sampler
+xsmp3 vdd vss stop ph3 ph7 smp3 smpb3 tdc_sampler
+xsmp4 vdd vss stop ph4 ph0 smp4 smpb4 tdc_sampler
+xsmp5 vdd vss stop ph5 ph1 smp5 smpb5 tdc_sampler
+xsmp6 vdd vss stop ph6 ph2 smp6 smpb6 tdc_sampler
+xsmp7 vdd vss stop ph7 ph3 smp7 smpb7 tdc_sampler
 xld0 ph0 vss vss vdd vdd ldo0 sky130_fd_sc_hd__inv_1
 xld1 ph1 vss vss vdd vdd ldo1 sky130_fd_sc_hd__inv_1
 xld2 ph2 vss vss vdd vdd ldo2 sky130_fd_sc_hd__inv_1

@@ -14,7 +14,7 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 vd d 0 pulse(0 {vdd} 1.235n 330p 50p 1.6n 3n)
 vdb db 0 pulse({vdd} 0 1.235n 330p 50p 1.6n 3n)
 
-xs vdd 0 clk d db q qb tdc_arbiter
+xs vdd 0 clk d db q qb tdc_sampler
 xlq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_2
 xlqb qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__buf_2
 

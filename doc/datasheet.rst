@@ -135,10 +135,19 @@ Each slot starts with FRST, which resets the column. ARM rises and enables the c
 the START latch is then released. START starts the ring. STOP is taken only once START has been
 seen, so a dark count that ends before START gives no code. The eight STOP samplers record the ring
 state at STOP (SMP), which names the tick after STOP (SP1), and the ring freezes a fixed delay after
-SP1. A sampler finishes its decision before the delayed tick reaches the gate that SMP opens, also
-when STOP comes a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code
-does not fall as STOP nears a tick. The residue from STOP to SP1 (plus a fixed offset a of about 30 ps) drives the amplifier, and
+SP1. Each sampler's latch sources are precharged with its outputs while its clock is low, so every
+sampler decides at the same point after its clock, whatever the ring did before. A sampler
+finishes its decision before the delayed tick reaches the gate that SMP opens, also when STOP comes
+a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code does not fall as
+STOP nears a tick. The residue from STOP to SP1, plus a fixed offset a, drives the amplifier, and
 the Vernier turns the amplified interval into the fine count F, with DONE within 15 ns of STOP.
+Over one tick the residue runs from a, just before the tick, to a plus one tick just after it. In
+the steady-tick runs (STOP about 10 ns after START, points 10 to 15 ps apart; runs started 23:43
+on 2026-12-21) the residue at the last point before the tick was 25.0 ps at tt_1v80_27, 60.5 ps
+at ss_1v62_125 and 20.9 ps at ff_1v98_m40, and at the first point after it 207.3, 314.6 and
+155.6 ps. The fine code ran from 3 to 20, 5 to 22 and 3 to 20 across the tick, with no code
+missing.
+
 The controller synchronises DONE, reads PH, CNT, SMP and VT, and forms
 
     code = W(C) - F + F0
@@ -155,8 +164,12 @@ column measures both on the die. A rise of MODE (or MODE high at reset) starts t
 controller first opens WIN for exactly 40 CLK cycles, so the ring runs for 400 ns, and NWIN holds
 the ticks counted. It then converts 36 pairs, each in one slot. For pair k (k = 0 ... 7) the
 injected STOP comes from PH k and the tick from PH k+1, through the same residue gates as a normal
-conversion, so the pair's fine code is F(a) plus the step tau_k in fine codes. The same-phase pair
-(TM_SAME) gives F(a) alone. Each pair is converted at the four TM_DITHER settings, which move the
+conversion, so the pair's fine code is F(a_T) plus the step tau_k in fine codes, where a_T is the
+test tick's own offset. The same-phase pair (TM_SAME) gives F(a_T) alone. The test tick is set so
+that a_T stays in the Vernier's range at every corner: its mean over the four dither settings was
+36.9 ps at tt_1v80_27, 41.0 ps at ss_1v62_125 and 14.0 ps at ff_1v98_m40 in the steady-tick
+runs. At ff_1v98_m40 the four same-phase codes read 2, 2, 2 and 1, so none is clipped at 0, but
+their mean of 1.75 is under the 2 that the project's row f0_floor asks. Each pair is converted at the four TM_DITHER settings, which move the
 injected STOP by about a quarter LSB each, so that the mean of the four codes does not depend on
 where the Vernier's thresholds fall. At the end KQ holds, for each k, the sum of the four pair codes
 less the sum of the four same-phase codes, and F0Q the sum of the four same-phase codes. TVALID
@@ -171,12 +184,12 @@ The tester reads NWIN, KQ and F0Q and computes
     LSB  = 8·tau / KSUM
     offset = F0 = F0Q / 4
 
-The LSB is the mean over the eight adjacent-phase pairs. F0 is the fine code of the least
-residue, which the controller adds to every code, as rounded, so that the code runs on without a
-step across each tick. Over whole ring periods a code advances by K_0 + ... + K_7 as the
+The LSB is the mean over the eight adjacent-phase pairs. F0 is the same-phase code, which the
+controller adds to every code, as rounded; the step counts make the code run on without a step
+across each tick. Over whole ring periods a code advances by K_0 + ... + K_7 as the
 controller rounds them, so an interval reads as interval = code·8·tau/(K_0 + ... + K_7) + t0 with
-those rounded counts, where t0 is the fixed delay from START to the ring's first tick less the
-least residue (a few hundred picoseconds, the same for every code of a die). LSB above, from the
+those rounded counts, where t0 is a fixed delay: from START to the ring's first tick, plus the
+least residue a, less a_T (a few hundred picoseconds, the same for every code of a die). LSB above, from the
 unrounded KSUM, is the mean fine step that the specification asks for. The two agree only when
 every KQ_k is a multiple of 4.
 
@@ -288,7 +301,9 @@ twenty points ran on transistors, at about 6 CPU-minutes each). The model's code
 every 9.6 ps or so and cross the boundary at 3221 ps with no missing code. The transistor column
 crosses it between 3188 and 3202 ps and reads 1 to 3 codes above the model, so the model does not
 yet meet the specification's 1 LSB agreement: its sample point and residue offset come from a
-block run of the coarse path, which the whole column does not reproduce closely enough.
+block run of the coarse path, which the whole column does not reproduce closely enough. These runs
+predate the STOP samplers' source precharge and the residue block's present delays, and have not
+been repeated on them.
 
 .. image:: plots/transfer.png
    :alt: Codes across one coarse boundary on the model and on transistors
@@ -327,6 +342,6 @@ Known limitations
 - The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver
-  settings, because one corner costs about 14 CPU-hours. Only the near-tick bench's conversions
-  have.
+  settings, because one corner costs about 14 CPU-hours. Only the near-tick and steady-tick
+  benches' conversions have.
 - The controller is not clock-gated, so the converter misses the supply row (see Supply current).

@@ -122,8 +122,13 @@ Second review
    * - 3
      - STOP just before a tick: DB falls after CLK and leaves the leading latch half without a path.
      - Always-on tail bypass in every arbiter.
-     - ``sampler`` (row ``sampler_late``, fault ``arbiter_bypass_off``); ``near_tick`` (row
+     - ``sampler`` (row ``sampler_late``, fault ``sampler_bypass_off``); ``near_tick`` (row
        ``near_tick_fall``), run by ``make near-tick``.
+   * - 4
+     - Ring edges charged the STOP samplers' floating latch sources between clocks, shifting
+       decisions about 100 ps between ring halves; codes went missing.
+     - Sources precharged (``tdc_sampler``); ST1 and test-tick delays reset.
+     - ``steady_tick``, row ``steady_tick_missing``.
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

@@ -22,12 +22,12 @@ Column size
      - 308
    * - Counter, five flip-flops of 26
      - 130
-   * - STOP samplers, eight arbiters of 15
-     - 120
+   * - STOP samplers, eight of 17
+     - 136
    * - Ring, four stages of 16, and seven clock-input loads of 2
      - 78
    * - Column
-     - 1,729
+     - 1,745
 
 The plan's ceiling is 1,500. The Vernier, arbiters and ring loads came down from 1,450, 248 and
 182 transistors, but the residue block needs 429 against its 250, for the reasons in the failure
@@ -36,8 +36,10 @@ phase selects with their own buffers, and the test tick needs copies of the STOP
 counter's flip-flop stayed at 26, because no 18-transistor version counted at both cold corners.
 The phase detector, the core and the bias grew by 80 devices when they were reworked for the
 corners (a bias-tracked reset delay, settled switch gates, Pelgrom-sized sources and decoupled bias
-lines), and each of the 32 arbiters gained a two-device tail bypass that keeps its latch
-regenerating when STOP comes just before a tick. The overrun stands in ``signoff/pending``.
+lines), each of the 32 arbiters gained a two-device tail bypass that keeps its latch
+regenerating when STOP comes just before a tick, and the eight STOP samplers two more PMOS that
+precharge their latch sources (failure note on the samplers' floating sources). The overrun stands
+in ``signoff/pending``.
 
 Co-simulated controller
 -----------------------
@@ -206,6 +208,15 @@ conversion runs 16 ns past STOP. Each whole-column ngspice run holds about 1.6 G
 once ran this machine's 23 GB out of memory and the kernel killed one, so the bench starts one run a core only while each
 can have 2 GB, and ``JOBS`` caps it. The sampler bench that CI runs in its place costs about
 65 CPU seconds a corner.
+
+The steady-tick bench (``make steady-tick``) shares the near-tick bench's rig and runner
+(``scripts/tdc_rig.tcl``). A free-running run gives the tick, five conversions a quarter tick apart
+from STOP 10 ns after START bracket the first boundary, and then eight to ten conversions 10 to 15
+ps apart fill the 60 ps before the bracket, the bracket and the 20 ps after it. Beside them run the
+test mode's conversions of that boundary's pair and of the same phase, a warm-up slot and the four
+dither settings each, as two runs of five slots. A whole-column conversion at 10 ns costs about
+220 CPU seconds at tt_1v80_27 alone on the machine, and a test-mode run of five slots about 25
+CPU-minutes, so CI runs the bench at no corner. Its cost at each corner is in ``signoff/pending``.
 
 The CI run on a clean clone of commit 74008b8 (started 17:06 on 2026-12-20, 8 cores) took 28.2
 minutes wall and 183.7 CPU-minutes (user 182.95, system 0.79), the run on 37f200e (started

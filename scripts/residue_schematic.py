@@ -6,9 +6,9 @@ P = dict(
     # logic
     n=0.42, p=0.84, nser=1.26, pnor=1.68, tgn=1.26, tgp=1.26,
     # phase delay: second stage long channel
-    dl=0.95, dln=0.42, dlp=0.84, ol=0.7,
+    dl=0.95, dln=0.42, dlp=0.84, ol=0.3,
     # ST1 delay: second stage shorter, sets the residue offset a
-    sl=1.19, bl=1.44, orp=0.84, kpl=0.5,
+    sl=1.10, bl=1.35, orp=0.84, kpl=0.5,
     # STOPS driver
     sbn=1.68, sbp=3.36,
     # dither units: gate capacitance of a pfet
@@ -156,7 +156,7 @@ mos('MND1A', 'n', 'dith1a', 'TM_DITHER1', 'stopi', 'VSS', P['n'])
 mos('MND1B', 'n', 'dith1b', 'TM_DITHER1', 'stopi', 'VSS', P['n'])
 
 # selection opens after the samplers' slowest decision
-group('gates open once the samplers have decided: L 0.7 um sets about 490 ps after STOPS at tt')
+group('gates open between a selected phase\'s previous delayed pulse and its next delayed edge: L 0.3 um sets about 330 ps after STOPS at tt')
 inv('OP1', 'stopi', 'opd')
 inv('OP2', 'opd', 'opl', wn=P['dln'], wp=P['dlp'], l=P['ol'])
 inv('OP3', 'opl', 'opm')
@@ -171,7 +171,7 @@ for k in range(8):
     inv(f'D{k}4', f'pm{k}', f'dph{k}')
     nand(f'G{k}', ['open', f'SMP{(k - 1) % 8}', f'SMPB{k}', f'dph{k}'], f'tick{k}')
 
-group('test tick: PH(TM_SEL+1) through copies of the select stages and the STOP latch; L 1.44 um puts the same-phase residue near a')
+group('test tick: PH(TM_SEL+1) through copies of the select stages and the STOP latch; L 1.35 um, shortened by as much as the ST1 stage, keeps the same-phase residue within 4 ps of where it was')
 tg('TBL', 'tb_t', 'bsel', 'VDD', 'VSS')
 mos('MNTBD', 'n', 'bsel', 'VSS', 'ta_d', 'VSS', P['tgn'])
 mos('MPTBD', 'p', 'bsel', 'VDD', 'ta_d', 'VDD', P['tgp'])
@@ -195,7 +195,7 @@ mos('MNOK', 'n', 'orx', 'orxb', 'VSS', 'VSS', P['n'], P['kpl'])
 inv('OA', 'orx', 'orxb')
 inv('OB', 'orxb', 'SP1', wn=P['obn'], wp=P['obp'])
 
-group('ST1: the tick path from the STOP line; L 1.19 um sets the residue offset a near 30 ps at tt')
+group('ST1: the tick path from the STOP line; L 1.10 um puts the least residue near 20 ps at tt, after the samplers decide about 50 ps after STOPS')
 inv('R1', 'stopi', 'pdr')
 inv('R2', 'pdr', 'plr', wn=P['dln'], wp=P['dlp'], l=P['sl'])
 inv('R3', 'plr', 'pmr')

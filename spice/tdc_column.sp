@@ -12,15 +12,15 @@ xres VDD VSS FRST ARM START STOP WIN TM TM_SEL0 TM_SEL1 TM_SEL2 TM_SAME TM_DITHE
 xring VDD VSS RUN FRST PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 tdc_ring
 xcnt VDD VSS FRST PH0 CNT0 CNT1 CNT2 CNT3 CNT4 tdc_counter
 
-* STOP sampler
-xs0 VDD VSS STOPS PH0 PH4 SMP0 SMPB0 tdc_arbiter
-xs1 VDD VSS STOPS PH1 PH5 SMP1 SMPB1 tdc_arbiter
-xs2 VDD VSS STOPS PH2 PH6 SMP2 SMPB2 tdc_arbiter
-xs3 VDD VSS STOPS PH3 PH7 SMP3 SMPB3 tdc_arbiter
-xs4 VDD VSS STOPS PH4 PH0 SMP4 SMPB4 tdc_arbiter
-xs5 VDD VSS STOPS PH5 PH1 SMP5 SMPB5 tdc_arbiter
-xs6 VDD VSS STOPS PH6 PH2 SMP6 SMPB6 tdc_arbiter
-xs7 VDD VSS STOPS PH7 PH3 SMP7 SMPB7 tdc_arbiter
+* STOP samplers: the arbiter with its latch sources precharged too (tdc_sampler)
+xs0 VDD VSS STOPS PH0 PH4 SMP0 SMPB0 tdc_sampler
+xs1 VDD VSS STOPS PH1 PH5 SMP1 SMPB1 tdc_sampler
+xs2 VDD VSS STOPS PH2 PH6 SMP2 SMPB2 tdc_sampler
+xs3 VDD VSS STOPS PH3 PH7 SMP3 SMPB3 tdc_sampler
+xs4 VDD VSS STOPS PH4 PH0 SMP4 SMPB4 tdc_sampler
+xs5 VDD VSS STOPS PH5 PH1 SMP5 SMPB5 tdc_sampler
+xs6 VDD VSS STOPS PH6 PH2 SMP6 SMPB6 tdc_sampler
+xs7 VDD VSS STOPS PH7 PH3 SMP7 SMPB7 tdc_sampler
 
 * fine path
 xta VDD VSS FRST ARM VBP VBPC VBN VPED ST1 SP1 ST2 SP2 tdc_ta

@@ -29,14 +29,14 @@ xres VDD VSS FRST ARM START STOP WIN TM TM_SEL0 TM_SEL1 TM_SEL2 TM_SAME TM_DITHE
 + SMPB0 SMPB1 SMPB2 SMPB3 SMPB4 SMPB5 SMPB6 SMPB7 RUN STOPS ST1 SP1 tdc_residue
 xring VDD VSS RUN FRST PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 tdc_ring
 xcnt VDD VSS FRST PH0 CNT0 CNT1 CNT2 CNT3 CNT4 tdc_counter
-xs0 VDD VSS STOPS PH0 PH4 SMP0 SMPB0 tdc_arbiter
-xs1 VDD VSS STOPS PH1 PH5 SMP1 SMPB1 tdc_arbiter
-xs2 VDD VSS STOPS PH2 PH6 SMP2 SMPB2 tdc_arbiter
-xs3 VDD VSS STOPS PH3 PH7 SMP3 SMPB3 tdc_arbiter
-xs4 VDD VSS STOPS PH4 PH0 SMP4 SMPB4 tdc_arbiter
-xs5 VDD VSS STOPS PH5 PH1 SMP5 SMPB5 tdc_arbiter
-xs6 VDD VSS STOPS PH6 PH2 SMP6 SMPB6 tdc_arbiter
-xs7 VDD VSS STOPS PH7 PH3 SMP7 SMPB7 tdc_arbiter
+xs0 VDD VSS STOPS PH0 PH4 SMP0 SMPB0 tdc_sampler
+xs1 VDD VSS STOPS PH1 PH5 SMP1 SMPB1 tdc_sampler
+xs2 VDD VSS STOPS PH2 PH6 SMP2 SMPB2 tdc_sampler
+xs3 VDD VSS STOPS PH3 PH7 SMP3 SMPB3 tdc_sampler
+xs4 VDD VSS STOPS PH4 PH0 SMP4 SMPB4 tdc_sampler
+xs5 VDD VSS STOPS PH5 PH1 SMP5 SMPB5 tdc_sampler
+xs6 VDD VSS STOPS PH6 PH2 SMP6 SMPB6 tdc_sampler
+xs7 VDD VSS STOPS PH7 PH3 SMP7 SMPB7 tdc_sampler
 
 * ST1 and SP1 drive the amplifier's phase detector
 xpd VDD VSS FRST VBP ST1 SP1 up upb dn dnb pd_run pd_runb pd_open tdc_pd

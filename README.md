@@ -6,12 +6,12 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
  START ─┬─ tdc_ring (4 stages, 8 phases PH) ── tdc_counter (5-bit ripple) ── CNT, MSB
         │        │ PH                       ▲ freeze (RUN)
  STOP ──┴─ tdc_residue ── ST1, SP1 ── tdc_ta (pd, core, 2 comparators) ── ST2, SP2 ── tdc_vernier (24) ── VT, DONE
-        8 x tdc_arbiter (SMP)                ▲ VBP VBPC VBN VPED
+        8 x tdc_sampler (SMP)                ▲ VBP VBPC VBN VPED
                                           tdc_bias
  CLK, MODE ── tdc_ctrl (SystemVerilog): ARM, FRST, test-mode selects, WIN, wrap counter, code
 ```
 
-The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives. ST1 takes the same path from the STOP line, so the residue is the time from STOP to that tick plus an offset a of about 30 ps. In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a + tau_k and the same-phase conversion measures a.
+The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives, and its latch sources are precharged with its outputs between clocks, so every sampler decides at the same point whatever the ring did before it. ST1 takes a matched path from the STOP line, so the residue is the time from STOP to that tick plus an offset a (see Results). In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a fixed offset plus tau_k and the same-phase conversion measures that offset alone; the difference is the step count K_k.
 
 Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the ring's own nodes, so any more load slows the tick. At that load the tick is 185.7 ps at tt_1v80_27, 140.6 ps at ff_1v98_m40 and 255.9 ps at ss_1v62_125 (the mean of 15 ticks after the ring's first rise; near-tick runs of 13:07, 13:11 and 14:52 on 2026-12-21).
 
@@ -37,8 +37,9 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.7 uA; with the controller's logic (flow estimate 2.17 mW) 1377 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.71 | 14.99 to 16.90 | 13.5 to 18 (own row) | CI run |
-| STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (162 ps to spare) | 0 ss_1v62_125 (208 ps) and ff_1v98_m40 (105 ps), 1 ss_1v62_m40 (219 ps late) | 0 (own row) | CI run |
+| STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (124 ps to spare) | 0 ss_1v62_125 (273 ps) and ff_1v98_m40 (132 ps), 1 ss_1v62_m40 (142 ps late) | 0 (own row) | CI run |
 | Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB (4 LSB before the tail bypass, run of 12:51) | 0 LSB ff_1v98_m40 and ss_1v62_125; not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs of 13:07, 13:11 and 14:52 |
+| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes before the samplers' source precharge, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
@@ -60,7 +61,7 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 `model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The model takes the free-running ring's tick spacing from the first tick after START on. The circuit's first ring period has not been compared with it. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
 
-The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 and ss_1v62_125 the ring freezes nine and eight ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
+The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. Those runs predate the STOP samplers' source precharge and the residue block's present delays, and have not been repeated on them. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 and ss_1v62_125 the ring freezes nine and eight ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
 
 ### Controller through the flow
 
@@ -90,7 +91,7 @@ The main job, a transfer sweep across one coarse boundary at typical, and the te
     make transfer CORNER=tt_1v80_27
     make test
 
-`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make near-tick CORNER=...` converts on the whole column with STOP 20 to 0.5 ps before a ring tick, at about two CPU-hours a corner (`JOBS=N` sets the runs at once, and each holds about 1.6 GB). `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make flow` takes the controller through the OpenROAD flow. `make model CORNER=... POINTS=N` runs the model's block runs, 20 model points and N transistor points, and `make model-sweep CORNER=...` the model's full-range transfer and INL. `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`.
+`make testmode CORNER=ss_1v62_125` runs the test mode alone at one corner, and `make column CORNER=...` runs all three parts of the column bench (test mode, sweep and span). These runs take hours at the converged solver settings (see Simulation time). `make near-tick CORNER=...` converts on the whole column with STOP 20 to 0.5 ps before a ring tick, at about two CPU-hours a corner (`JOBS=N` sets the runs at once, and each holds about 1.6 GB). `make steady-tick CORNER=...` converts 10 to 15 ps apart across the first coarse boundary after STOP 10 ns after START, coded with that corner's test-mode step count and offset, and counts the codes never produced there, at about two CPU-hours a corner. `make convergence` compares solver settings with a tight reference, and `make crossed` runs each block's shortest bench at the crossed corners. `make core` draws the time-amplifier core in Magic (`build/layout/tdc_ta_core.gds`). `make flow` takes the controller through the OpenROAD flow. `make model CORNER=... POINTS=N` runs the model's block runs, 20 model points and N transistor points, and `make model-sweep CORNER=...` the model's full-range transfer and INL. `make test` builds every netlist, the controller and the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 
 The schematics of the residue block, the phase detector and the amplifier core are written by scripts in `scripts/` (`residue_schematic.py`, `pd_schematic.py`, `core_schematic.py`), which say so in the schematic; edit the script, then run it from the project root. `scripts/layout_png.py` renders the drawn core as `doc/plots/tdc_ta_core_layout.png`.
 
