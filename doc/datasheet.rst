@@ -59,10 +59,10 @@ The column, ``tdc_column``:
      - Vernier thermometer code, and the end of the fine conversion
 
 Each output may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the
-ring's own nodes, so any more load slows the tick. At that load the tick is 185.7 ps at
-tt_1v80_27, 140.6 ps at ff_1v98_m40 and 255.9 ps at ss_1v62_125 (mean of 15 ticks after the
-ring's first rise; near-tick runs of 13:07, 13:11 and 14:52 on 2026-12-21), and the near-tick
-conversions hold their row there.
+ring's own nodes, so any more load slows the tick. At that load the tick is 186.2 ps at
+tt_1v80_27, 141.0 ps at ff_1v98_m40 and 256.4 ps at ss_1v62_125 (mean of 15 ticks after the
+ring's first rise; near-tick runs started 00:16 and 01:00 on 2026-12-22), and the near-tick and
+steady-tick conversions hold their rows there.
 
 The controller, ``tdc_ctrl``:
 

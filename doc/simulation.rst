@@ -201,9 +201,9 @@ The near-tick bench (``make near-tick``) needs no controller, so it drives the c
 buffers. A free-running run gives the tick, four rounds of eight short runs (STOP plus 2 ns)
 bracket the boundary between coarse counts 15 and 16 to about 0.05 ps, and six conversions follow.
 At tt_1v80_27 a short run took about 170 CPU seconds and a conversion about 260 alone on the
-machine, and the whole bench 9,330 CPU seconds at tt_1v80_27, 14,270 at ff_1v98_m40 and 8,380 at
-ss_1v62_125 with about twelve runs sharing the eight cores (runs of 13:07, 13:11 and 14:52 on
-2026-12-21), so CI runs it at no corner. DONE comes up to 15 ns after STOP at ss_1v62_125, so a
+machine, and the whole bench 5,078 CPU seconds at tt_1v80_27, 5,662 at ff_1v98_m40 and 3,618 at
+ss_1v62_125 with eight to thirteen runs sharing the eight cores (runs started 00:16 and 01:00 on
+2026-12-22), so CI runs it at no corner. DONE comes up to 15 ns after STOP at ss_1v62_125, so a
 conversion runs 16 ns past STOP. Each whole-column ngspice run holds about 1.6 GB. Sixteen at
 once ran this machine's 23 GB out of memory and the kernel killed one, so the bench starts one run a core only while each
 can have 2 GB, and ``JOBS`` caps it. The sampler bench that CI runs in its place costs about

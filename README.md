@@ -13,7 +13,7 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
 
 The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives, and its latch sources are precharged with its outputs between clocks, so every sampler decides at the same point whatever the ring did before it. ST1 takes a matched path from the STOP line, so the residue is the time from STOP to that tick plus an offset a (see Results). In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a fixed offset plus tau_k and the same-phase conversion measures that offset alone; the difference is the step count K_k.
 
-Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the ring's own nodes, so any more load slows the tick. At that load the tick is 185.7 ps at tt_1v80_27, 140.6 ps at ff_1v98_m40 and 255.9 ps at ss_1v62_125 (the mean of 15 ticks after the ring's first rise; near-tick runs of 13:07, 13:11 and 14:52 on 2026-12-21).
+Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the ring's own nodes, so any more load slows the tick. At that load the tick is 186.2 ps at tt_1v80_27, 141.0 ps at ff_1v98_m40 and 256.4 ps at ss_1v62_125 (the mean of 15 ticks after the ring's first rise; near-tick runs started 00:16 and 01:00 on 2026-12-22).
 
 ## Results
 
@@ -38,7 +38,7 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.71 | 14.99 to 16.90 | 13.5 to 18 (own row) | CI run |
 | STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (124 ps to spare) | 0 ss_1v62_125 (273 ps) and ff_1v98_m40 (132 ps), 1 ss_1v62_m40 (142 ps late) | 0 (own row) | CI run |
-| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB (4 LSB before the tail bypass, run of 12:51) | 0 LSB ff_1v98_m40 and ss_1v62_125; not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs of 13:07, 13:11 and 14:52 |
+| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22 |
 | Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes before the samplers' source precharge, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
@@ -69,16 +69,16 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. The STOP sampler's are from the runs of 13:38 on 2026-12-21. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass and before the STOP samplers' source precharge, which has not been run at these corners. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. The STOP sampler's are from the runs of 01:09 on 2026-12-22, with its sources precharged; at sf_1v62_m40 its margin fell from 116 to 35 ps with the precharge. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
 
 | Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Sampler decisions after the delayed tick | Amplifier gain, 10 to 250 ps |
 |---|---|---|---|---|---|
-| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 147 ps) | 3.853 to 4.089 |
-| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (139 ps) | 3.870 to 3.974 |
-| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-219 ps, as at ss_1v62_m40) | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
-| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (105 ps) | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
-| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (116 ps) | 3.928 to 4.018 |
-| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (145 ps) | 3.959 to 4.017 |
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 224 ps) | 3.853 to 4.089 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (154 ps) | 3.870 to 3.974 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-142 ps, as at ss_1v62_m40) | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (132 ps) | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (35 ps) | 3.928 to 4.018 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (100 ps) | 3.959 to 4.017 |
 
 The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
 
@@ -127,7 +127,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | ta_late, one point at 125 C, four conversions over 3 us, extracted core | 61 to 66 CPU s | CI run |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
-| near_tick, one corner: a free-running run, four rounds of eight short runs and six conversions | 9,330 CPU s at tt_1v80_27, 14,270 at ff_1v98_m40 and 8,380 at ss_1v62_125 with about twelve runs sharing eight cores; about 1.6 GB a run | near-tick runs of 13:07, 13:11 and 14:52 |
+| near_tick, one corner: a free-running run, four rounds of eight short runs and six conversions | 5,078 CPU s at tt_1v80_27, 5,662 at ff_1v98_m40 and 3,618 at ss_1v62_125 with eight to thirteen runs sharing eight cores; about 1.6 GB a run | near-tick runs started 00:16 and 01:00 on 2026-12-22 |
+| steady_tick, one corner: a free-running run, about fifteen conversions near 10 ns and two test-mode runs of five slots | 8,406 CPU s at tt_1v80_27, 7,488 at ss_1v62_125 and 9,915 at ff_1v98_m40 with about thirteen runs sharing eight cores | steady-tick runs started 23:43 on 2026-12-21 |
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
