@@ -139,9 +139,10 @@ SP1. Each sampler's latch sources are precharged with its outputs while its cloc
 sampler decides at the same point after its clock, whatever the ring did before. A sampler
 finishes its decision before the delayed tick reaches the gate that SMP opens, also when STOP comes
 a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code does not fall as
-STOP nears a tick. The residue from STOP to SP1, plus a fixed offset a, drives the amplifier, and
-the Vernier turns the amplified interval into the fine count F, with DONE within 15 ns of STOP.
-Over one tick the residue runs from a, just before the tick, to a plus one tick just after it. In
+STOP nears a tick. ST1 to SP1, the time from STOP to that tick plus a fixed offset a, drives the
+amplifier, and the Vernier turns the amplified interval into the fine count F, with DONE within
+15 ns of STOP. Over one tick ST1 to SP1 runs from a, just before the tick, to a plus one tick just
+after it. In
 the steady-tick runs (STOP about 10 ns after START, points 10 to 15 ps apart; runs started 23:43
 on 2026-12-21) the residue at the last point before the tick was 25.0 ps at tt_1v80_27, 60.5 ps
 at ss_1v62_125 and 20.9 ps at ff_1v98_m40, and at the first point after it 207.3, 314.6 and
@@ -166,11 +167,12 @@ the ticks counted. It then converts 36 pairs, each in one slot. For pair k (k = 
 injected STOP comes from PH k and the tick from PH k+1, through the same residue gates as a normal
 conversion, so the pair's fine code is F(a_T) plus the step tau_k in fine codes, where a_T is the
 test tick's own offset. The same-phase pair (TM_SAME) gives F(a_T) alone. The test tick is set so
-that a_T stays in the Vernier's range at every corner: its mean over the four dither settings was
-36.9 ps at tt_1v80_27, 41.0 ps at ss_1v62_125 and 14.0 ps at ff_1v98_m40 in the steady-tick
-runs. At ff_1v98_m40 the four same-phase codes read 2, 2, 2 and 1, so none is clipped at 0, but
-their mean of 1.75 is under the 2 that the project's row f0_floor asks. Each pair is converted at the four TM_DITHER settings, which move the
-injected STOP by about a quarter LSB each, so that the mean of the four codes does not depend on
+that a_T and a_T plus a tick stay in the Vernier's range: the mean of a_T over the four dither
+settings was 36.9 ps at tt_1v80_27, 41.0 ps at ss_1v62_125 and 14.0 ps at ff_1v98_m40 in the
+steady-tick runs, and the largest pair code 22, 21 and 21. At ff_1v98_m40 the four same-phase
+codes read 2, 2, 2 and 1, so none is clipped at 0, but their mean of 1.75 is under the 2 that
+the project's row f0_floor asks. Each pair is converted at the four TM_DITHER settings, which move
+the injected STOP by about a quarter LSB each, so that the mean of the four codes does not depend on
 where the Vernier's thresholds fall. At the end KQ holds, for each k, the sum of the four pair codes
 less the sum of the four same-phase codes, and F0Q the sum of the four same-phase codes. TVALID
 rises, and TERR reports a pair that timed out. From then on the controller weights every code with
@@ -189,8 +191,8 @@ controller adds to every code, as rounded; the step counts make the code run on 
 across each tick. Over whole ring periods a code advances by K_0 + ... + K_7 as the
 controller rounds them, so an interval reads as interval = code·8·tau/(K_0 + ... + K_7) + t0 with
 those rounded counts, where t0 is a fixed delay: from START to the ring's first tick, plus the
-least residue a, less a_T (a few hundred picoseconds, the same for every code of a die). LSB above, from the
-unrounded KSUM, is the mean fine step that the specification asks for. The two agree only when
+least residue a, less a_T (a few hundred picoseconds, the same for every code of a die). LSB
+above, from the unrounded KSUM, is the mean fine step that the specification asks for. The two agree only when
 every KQ_k is a multiple of 4.
 
 Time amplifier
@@ -312,12 +314,12 @@ Supply current
 --------------
 
 The specification's row is missed. At 1.8 V and typical, converting at 1 MS/s with 20 ns
-intervals, the column and the controller's output buffers draw 169.7 uA on average over whole
-slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on 7448fc3). The
+intervals, the column and the controller's output buffers draw 169.8 uA on average over whole
+slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on 1f13a72). The
 controller is part of the converter, and its own logic draws nothing in that simulation. The
 OpenROAD flow estimates it at 2.17 mW at typical and 100 MHz with one net in ten toggling each
 cycle, about 1.2 mA at 1.8 V, because none of its 195 flip-flops is clock-gated yet. The
-``supply`` bench adds that estimate to the simulated figure, so the row reads 1377 uA, far
+``supply`` bench adds that estimate to the simulated figure, so the row reads 1378 uA, far
 over the specification's 300 uA. It stays missed until the rarely written registers are gated.
 The routed controller has not been simulated on the kit's cell transistors.
 
@@ -338,7 +340,7 @@ Known limitations
   ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
   found by the model's block runs and are not mended yet.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
-  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 7448fc3).
+  ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 1f13a72).
 - The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
   push F(a) out of range on some dice.
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver

@@ -298,3 +298,10 @@ CPU-minutes under the run on 69dc2d0 for the same simulations; the per-bench tim
 were not compared. The run on 73fe125 (started 18:18, documents changed only) took 40.0 minutes
 wall and 140.0 CPU-minutes (user 138.9, system 1.0), so the same benches vary by about 20% from
 run to run here.
+
+The CI run on 1f13a72 (started 01:43 on 2026-12-22), with the STOP samplers' source precharge and
+the residue block's present delays, took 23.8 minutes wall and 79.5 CPU-minutes (user 78.8,
+system 0.7) with nothing else on the machine, about 40 minutes wall at two cores by the same
+estimate. Its ``ta_gain`` run at tt_1v80_27 took 87 CPU seconds against 224 to 287 in the earlier
+runs, for the same figures, so this session's machine ran the same benches about three times
+faster; the CPU figures of runs on different sessions' machines do not compare.

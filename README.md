@@ -11,7 +11,7 @@ potter-tdc is one column of a two-step time-to-digital converter for a SPAD time
  CLK, MODE ── tdc_ctrl (SystemVerilog): ARM, FRST, test-mode selects, WIN, wrap counter, code
 ```
 
-The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives, and its latch sources are precharged with its outputs between clocks, so every sampler decides at the same point whatever the ring did before it. ST1 takes a matched path from the STOP line, so the residue is the time from STOP to that tick plus an offset a (see Results). In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a fixed offset plus tau_k and the same-phase conversion measures that offset alone; the difference is the step count K_k.
+The residue block samples the ring at STOP with eight StrongARM samplers, delays every phase by about 520 ps so that the samplers have decided before the tick arrives, and passes the first tick after STOP as SP1. Each sampler's latch keeps a path to its tail however the ring moves after the clock, so a decision with STOP just before a tick still finishes well before the delayed tick arrives, and its latch sources are precharged with its outputs between clocks, so every sampler decides at the same point whatever the ring did before it. ST1 takes a matched path from the STOP line, so the residue is the time from STOP to that tick plus an offset a, about 21 ps at typical (see Results). In test mode the STOP comes from phase k through a transmission-gate select, and the tick from phase k+1 through a second select and copies of the STOP latch, so a pair conversion measures a fixed offset plus tau_k and the same-phase conversion measures that offset alone; the difference is the step count K_k.
 
 Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_fd_sc_hd__buf_2 input and 2 fF of wire. PH[7:0] are the ring's own nodes, so any more load slows the tick. At that load the tick is 186.2 ps at tt_1v80_27, 141.0 ps at ff_1v98_m40 and 256.4 ps at ss_1v62_125 (the mean of 15 ticks after the ring's first rise; near-tick runs started 00:16 and 01:00 on 2026-12-22).
 
@@ -19,7 +19,7 @@ Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 7448fc3, started at 17:36 on 2026-12-21, with an empty HOME, on the arbiters with their tail bypass. Against the run on 469f442 (15:07), the datasheet's row table reads the same figures except the supply row, whose bench now adds the controller's logic from the flow's estimate. Against the run on 95ceca3 (09:33) before the bypass, the amplifier's figures moved by 0.004 at most, the supply current by 0.4 uA and the ring ticks over a Vernier step by up to 2%. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 1f13a72, started at 01:43 on 2026-12-22, with an empty HOME, on the STOP samplers with their sources precharged and the residue block's present delays. Against the run on 7448fc3 (17:36 on 2026-12-21), before that change, the datasheet's row table reads the same figures except the supply current (169.7 to 169.8 uA for the column and buffers), the ring ticks over a Vernier step (by 0.2% at most) and the new steady-tick row, which CI does not measure; the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
@@ -34,12 +34,12 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.7 uA; with the controller's logic (flow estimate 2.17 mW) 1377 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.8 uA; with the controller's logic (flow estimate 2.17 mW) 1378 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
-| Four ring ticks over one Vernier step | 15.71 | 14.99 to 16.90 | 13.5 to 18 (own row) | CI run |
+| Four ring ticks over one Vernier step | 15.74 | 15.01 to 16.93 | 13.5 to 18 (own row) | CI run |
 | STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (124 ps to spare) | 0 ss_1v62_125 (273 ps) and ff_1v98_m40 (132 ps), 1 ss_1v62_m40 (142 ps late) | 0 (own row) | CI run |
 | Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22 |
-| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes before the samplers' source precharge, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 |
+| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes on the samplers before their source precharge and the earlier residue path, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 on 2026-12-21 |
 | Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
@@ -132,6 +132,7 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 23.8 minutes wall, 79.5 CPU-minutes (user 78.8, system 0.7), with nothing else on the machine; ta_gain's run at tt_1v80_27 took 87 CPU s for the same figures as the earlier runs' 224 to 287, so the benches ran about three times faster here than on the machine of those runs | CI run on 1f13a72, started 01:43 on 2026-12-22 |
 | whole CI on a clean clone, 8 cores, at most four simulations at once | 40.0 minutes wall, 140.0 CPU-minutes (user 138.9, system 1.0), with nothing else on the machine | CI run on 73fe125, started 18:18 on 2026-12-21, the same benches and figures as the run on 7448fc3 |
 | the same on 7448fc3 | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
 | the same on 69dc2d0 | 42.6 minutes wall, 148.1 CPU-minutes (user 147.1, system 1.0), with nothing else on the machine | CI run on 69dc2d0, started 16:00 on 2026-12-21, the same figures as the run on 469f442 |
