@@ -35,19 +35,7 @@ proc stop_phase {waves} {
     return [expr {([tdc_code::phase [tdc_blocks::state_at $waves SMP [lindex $times end] $level]] + 1) % 8}]
 }
 
-if {[lindex $argv 0] eq ""} {
-    error "usage: near_tick.tcl CORNERS \[JOBS\]"
-}
-set jobs [lindex $argv 1]
-if {$jobs eq "" || $jobs == 0} {
-    set jobs [tdc_rig::default_jobs]
-} elseif {![string is entier -strict $jobs] || $jobs < 0} {
-    error "JOBS must be a count, not \"$jobs\""
-}
-if {$::env(SIGNOFF_CORNER) ni [split [lindex $argv 0] ,]} {
-    puts stderr "the near-tick runs at $::env(SIGNOFF_CORNER) are made by make near-tick, not in CI: one corner costs about two CPU-hours"
-    exit 1
-}
+set jobs [tdc_rig::bench_jobs $argv near_tick near-tick]
 set top $::env(SIGNOFF_DIR)
 
 # free-running ring: the rise of the tick and the mean tick

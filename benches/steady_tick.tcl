@@ -38,19 +38,7 @@ set convert_after_ns 16.0
 set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
 set cpu 0.0
 
-if {[lindex $argv 0] eq ""} {
-    error "usage: steady_tick.tcl CORNERS \[JOBS\]"
-}
-set jobs [lindex $argv 1]
-if {$jobs eq "" || $jobs == 0} {
-    set jobs [tdc_rig::default_jobs]
-} elseif {![string is entier -strict $jobs] || $jobs < 0} {
-    error "JOBS must be a count, not \"$jobs\""
-}
-if {$::env(SIGNOFF_CORNER) ni [split [lindex $argv 0] ,]} {
-    puts stderr "the steady-tick runs at $::env(SIGNOFF_CORNER) are made by make steady-tick, not in CI: one corner costs about two CPU-hours"
-    exit 1
-}
+set jobs [tdc_rig::bench_jobs $argv steady_tick steady-tick]
 set top $::env(SIGNOFF_DIR)
 
 # --- test mode

@@ -2,7 +2,7 @@
 # several ngspice runs going, and the readout of one conversion
 
 namespace eval tdc_rig {
-    namespace export default_jobs deck normal_sources run_all readout
+    namespace export default_jobs bench_jobs deck normal_sources run_all readout
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # every source of the rig; a deck that names none of them holds it at 0 V
@@ -23,6 +23,26 @@ proc tdc_rig::default_jobs {} {
         error "/proc/meminfo gives no MemAvailable"
     }
     return [expr {max(1, min($cores, $available / 2000000))}]
+}
+
+# The runs at once for a bench called as "BENCH.tcl CORNERS [JOBS]": JOBS, or one a core as
+# memory allows for 0 or none. A corner outside CORNERS ends the bench with exit 1 and a line
+# that names the make target which runs it.
+proc tdc_rig::bench_jobs {argv bench target} {
+    if {[lindex $argv 0] eq ""} {
+        error "usage: $bench.tcl CORNERS \[JOBS\]"
+    }
+    set jobs [lindex $argv 1]
+    if {$jobs eq "" || $jobs == 0} {
+        set jobs [default_jobs]
+    } elseif {![string is entier -strict $jobs] || $jobs < 0} {
+        error "JOBS must be a count, not \"$jobs\""
+    }
+    if {$::env(SIGNOFF_CORNER) ni [split [lindex $argv 0] ,]} {
+        puts stderr "the $bench runs at $::env(SIGNOFF_CORNER) are made by make $target, not in CI: one corner costs one to three CPU-hours"
+        exit 1
+    }
+    return $jobs
 }
 
 # nodes that every deck saves: the pins and the residue block's outputs
