@@ -40,7 +40,7 @@ JOBS ?= 0
 near-tick: all
 	signoff sim $(CONFIG) near_tick --corner $(CORNER) -D near_tick_corners=$(CORNER) -D near_tick_jobs=$(JOBS)
 
-# the test mode, then conversions 10 to 15 ps apart across a boundary once the ring runs steadily
+# conversions 10 to 15 ps apart across a boundary once the ring runs steadily, with the test mode of its pair
 steady-tick: all
 	signoff sim $(CONFIG) steady_tick --corner $(CORNER) -D steady_tick_corners=$(CORNER) -D steady_tick_jobs=$(JOBS)
 

@@ -304,4 +304,6 @@ the residue block's present delays, took 23.8 minutes wall and 79.5 CPU-minutes 
 system 0.7) with nothing else on the machine, about 40 minutes wall at two cores by the same
 estimate. Its ``ta_gain`` run at tt_1v80_27 took 87 CPU seconds against 224 to 287 in the earlier
 runs, for the same figures, so this session's machine ran the same benches about three times
-faster; the CPU figures of runs on different sessions' machines do not compare.
+faster; the CPU figures of runs on different sessions' machines do not compare. The run on 9aa348c (started
+02:14, the benches' argument check moved into ``scripts/tdc_rig.tcl``, the same row table) took
+26.3 minutes wall and 89.6 CPU-minutes (user 88.9, system 0.7).

@@ -19,7 +19,7 @@ Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 1f13a72, started at 01:43 on 2026-12-22, with an empty HOME, on the STOP samplers with their sources precharged and the residue block's present delays. Against the run on 7448fc3 (17:36 on 2026-12-21), before that change, the datasheet's row table reads the same figures except the supply current (169.7 to 169.8 uA for the column and buffers), the ring ticks over a Vernier step (by 0.2% at most) and the new steady-tick row, which CI does not measure; the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 9aa348c, started at 02:14 on 2026-12-22 (the same figures as the run on 1f13a72 of 01:43, before the benches' argument check moved into `scripts/tdc_rig.tcl`), with an empty HOME, on the STOP samplers with their sources precharged and the residue block's present delays. Against the run on 7448fc3 (17:36 on 2026-12-21), before that change, the datasheet's row table reads the same figures except the supply current (169.7 to 169.8 uA for the column and buffers), the ring ticks over a Vernier step (by 0.2% at most) and the new steady-tick row, which CI does not measure; the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
@@ -132,6 +132,7 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 26.3 minutes wall, 89.6 CPU-minutes (user 88.9, system 0.7), with nothing else on the machine | CI run on 9aa348c, started 02:14 on 2026-12-22, the same row table as the run on 1f13a72 |
 | whole CI on a clean clone, 8 cores, at most four simulations at once | 23.8 minutes wall, 79.5 CPU-minutes (user 78.8, system 0.7), with nothing else on the machine; ta_gain's run at tt_1v80_27 took 87 CPU s for the same figures as the earlier runs' 224 to 287, so the benches ran about three times faster here than on the machine of those runs | CI run on 1f13a72, started 01:43 on 2026-12-22 |
 | whole CI on a clean clone, 8 cores, at most four simulations at once | 40.0 minutes wall, 140.0 CPU-minutes (user 138.9, system 1.0), with nothing else on the machine | CI run on 73fe125, started 18:18 on 2026-12-21, the same benches and figures as the run on 7448fc3 |
 | the same on 7448fc3 | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
