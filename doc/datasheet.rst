@@ -202,7 +202,10 @@ The amplifier's gain sets how many fine codes span one tick, so it is the figure
 design depends on most. It is the ratio C2/C1 = 4 of a common-centroid MIM array, and the
 drawn core is simulated from its extracted netlist at every corner. Each residue is converted
 after a conversion at zero residue, so that the gain is the step between the two outputs over the
-residue.
+step between the two inputs, both taken on the pins. ST1 and SP1 reach the amplifier through the
+residue block's own output inverters and wires, as in the column. Besides the four corners, the
+gain is held at fast transistors, 1.62 V and 125 C (row ``ta_gain_fast_hot``), where it used to
+fall most with the residue.
 
 .. image:: plots/ta_gain.png
    :alt: Time-amplifier gain against residue at the four corners
@@ -215,9 +218,12 @@ C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late
 pedestal's lead until then, even at 125 C. The ``ta_late`` bench converts at that point at 125 C
 and is held to the gain row there (row ``ta_gain_late``).
 
-The core occupies 30,600 um2. Its twelve 100 fF units sit in one row in the order
+The core occupies 30,637 um2. Its twelve 100 fF units sit in one row in the order
 C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2 inside a ring of dummies, and the four source and cascode
-fingers of each leg are interdigitated.
+fingers of each leg are interdigitated. Two more MIM capacitors (about 67 and 158 fF) load the
+inner nodes of C2's leg, the switch's source and the cascode's source, so that C2's leg pays a
+share like C1's for the charge these nodes take when the switch leaves saturation near the top of
+the ramp.
 
 .. image:: plots/tdc_ta_core_layout.png
    :alt: Layout of the time-amplifier core

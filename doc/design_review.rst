@@ -129,6 +129,11 @@ Second review
        decisions about 100 ps between ring halves; codes went missing.
      - Sources precharged (``tdc_sampler``); ST1 and test-tick delays reset.
      - ``steady_tick``, row ``steady_tick_missing``.
+   * - 5
+     - Hot and at 1.62 V the switches leave saturation and their inner nodes follow the capacitor,
+       which costs C1 four times C2's share; the gain fell to 3.84 at 250 ps.
+     - Switches of 12 um; MIM load on X3 and S3.
+     - ``ta_gain``, row ``ta_gain_fast_hot``.
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

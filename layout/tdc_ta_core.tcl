@@ -270,17 +270,17 @@ set y_n [above $l [llength $n_gates] 1.5]
 set n [row $x0 $y_n $nrow {V1 space1 V1R space2 V2 space3 VPED VSS VDD K1 K2 K3} $n_gates VSS]
 
 set srow {
-    {MW1 plvt 4 0.35 4 UPB X1 V1}
-    {MW2 plvt 4 0.35 4 DNB X2 V1R}
-    {MW3 plvt 4 0.35 4 RUNB X3 V2}
-    {MWDa plvt 4 0.35 4 VDD V2 V2}
-    {MWDb plvt 4 0.35 4 VDD V2 V2}
-    {MWDc plvt 4 0.35 4 VDD V2 V2}
+    {MW1 plvt 4 0.35 3 UPB X1 V1}
+    {MW2 plvt 4 0.35 3 DNB X2 V1R}
+    {MW3 plvt 4 0.35 3 RUNB X3 V2}
+    {MWDa plvt 4 0.35 3 VDD V2 V2}
+    {MWDb plvt 4 0.35 3 VDD V2 V2}
+    {MWDc plvt 4 0.35 3 VDD V2 V2}
     {MPIa plvt 4 0.35 1 V2 VSS VSS}
     {MPIb plvt 4 0.35 1 V2 VSS VSS}
-    {MK1 plvt 4 0.35 4 UP X1 K1}
-    {MK2 plvt 4 0.35 4 DN X2 K2}
-    {MK3 plvt 4 0.35 4 RUN X3 K3}
+    {MK1 plvt 4 0.35 3 UP X1 K1}
+    {MK2 plvt 4 0.35 3 DN X2 K2}
+    {MK3 plvt 4 0.35 3 RUN X3 K3}
 }
 set s_gates {VDD UPB UP DNB DN RUNB RUN V2}
 set y_switch [above $n [llength $s_gates] 1.0]
@@ -436,6 +436,22 @@ foreach {name net y} {decouple_vbp VBP 8.0 decouple_vbpc VBPC 34.0} {
     set xs [expr {$x_dec + 23.3}]
     set yt [expr {$y + 23.5}]
     rect metal4 [expr {$xs - 0.25}] [expr {$y + 11.0}] [expr {$xs + 0.25}] [expr {$yt + 0.5}]
+    rect metal4 [expr {$spine_x(VDD) - 0.25}] [expr {$yt - 0.5}] [expr {$xs + 0.25}] [expr {$yt + 0.5}]
+    via3 $spine_x(VDD) $yt
+    rect metal3 [expr {$spine_x(VDD) - 0.15}] [expr {[dict get $spine_low VDD] - 0.6}] [expr {$spine_x(VDD) + 0.15}] [expr {$yt + 0.25}]
+}
+
+# inner-node load of the C2 leg on X3 and S3, above the decoupling, bottom plates to VDD
+foreach {name net y side} {inner_x3 X3 62.0 5.6 inner_s3 S3 72.0 8.7} {
+    grid_box $x_dec $y $x_dec $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny 1
+    set ym [expr {$y + $side / 2.0}]
+    rect metal4 [expr {$spine_x($net) - 0.25}] [expr {$ym - 0.5}] [expr {$x_dec + 2.0}] [expr {$ym + 0.5}]
+    via3 $spine_x($net) $ym
+    rect metal3 [expr {$spine_x($net) - 0.15}] [expr {[dict get $spine_low $net] - 0.6}] [expr {$spine_x($net) + 0.15}] [expr {max($ym + 0.25, [dict get $spine_high $net] + 0.2)}]
+    set xs [expr {$x_dec + $side + 1.3}]
+    set yt [expr {$y + $side + 1.5}]
+    rect metal4 [expr {$xs - 0.25}] $ym [expr {$xs + 0.25}] [expr {$yt + 0.5}]
     rect metal4 [expr {$spine_x(VDD) - 0.25}] [expr {$yt - 0.5}] [expr {$xs + 0.25}] [expr {$yt + 0.5}]
     via3 $spine_x(VDD) $yt
     rect metal3 [expr {$spine_x(VDD) - 0.15}] [expr {[dict get $spine_low VDD] - 0.6}] [expr {$spine_x(VDD) + 0.15}] [expr {$yt + 0.25}]

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic_sheet import Sheet, inv, nand, nor
 
-P = dict(src_w=28, src_l=2, trim='2', decouple='22')
+P = dict(src_w=28, src_l=2, trim='2', decouple='22', inner_x='5.6', inner_s='8.7')
 
 s = Sheet()
 s.pins([('io', 'VDD'), ('io', 'VSS'), ('i', 'FRST'), ('i', 'ARM'), ('i', 'VBP'), ('i', 'VBPC'), ('i', 'VPED'),
@@ -25,12 +25,18 @@ for n, out, on, off, units in legs:
         s.mos(f'MS{n}{finger}', 'pfet_01v8_lvt', f'S{n}', 'VBP', 'VDD', 'VDD', P['src_w'], P['src_l'], why=why)
     s.group('cascode and steering pair')
     s.mos(f'MC{n}', 'pfet_01v8_lvt', f'X{n}', 'VBPC', f'S{n}', 'VDD', 16, 0.35, nf=4, why='wide, so S keeps 0.3 V at 1.62 V')
-    s.mos(f'MW{n}', 'pfet_01v8_lvt', out, on, f'X{n}', 'VDD', 16, 0.35, nf=4, why='wide, so X stays near 0.9 V at 1.62 V')
-    s.mos(f'MK{n}', 'pfet_01v8_lvt', f'K{n}', off, f'X{n}', 'VDD', 16, 0.35, nf=4, why='dump side, same as the cap side')
+    s.mos(f'MW{n}', 'pfet_01v8_lvt', out, on, f'X{n}', 'VDD', 12, 0.35, nf=3,
+          why='12 um: X high enough that the switch stays saturated up the ramp, 8 um starves the cascode at ss cold')
+    s.mos(f'MK{n}', 'pfet_01v8_lvt', f'K{n}', off, f'X{n}', 'VDD', 12, 0.35, nf=3, why='dump side, same as the cap side')
     s.mos(f'MA{n}', 'nfet_01v8', f'K{n}', 'ARM', 'VSS', 'VSS', 4, 0.15, why='dump to ground while armed')
     s.group(f'{units} x 100 fF')
     for unit in range(units):
         s.mim(f'C{n}{unit + 1}', out, 'VSS', 6.9, 6.9)
+    if n == '3':
+        s.group('inner-node load of the C2 leg')
+        s.mim('CX3', 'X3', 'VDD', P['inner_x'], P['inner_x'],
+              why='X and S follow the capacitor once the switch leaves saturation; C1 pays that charge four times as dearly as C2')
+        s.mim('CS3', 'S3', 'VDD', P['inner_s'], P['inner_s'], why='about 67 and 158 fF, set by the residue sweep at the hot corners')
 
 s.group('reset: C1 and C1R to ground, then to VPED')
 s.mos('MG1', 'nfet_01v8', 'V1', 'GND_PHASE', 'VSS', 'VSS', 4, 0.15, why='settles C1 to ground within the phase at ss')
@@ -60,7 +66,7 @@ for index in 'abc':
     why = None
     if index == 'a':
         why = 'copy of MW3 held off, with both sides on V2 so that no channel leaks into the floating C2'
-    s.mos(f'MWD{index}', 'pfet_01v8_lvt', 'V2', 'VDD', 'V2', 'VDD', 16, 0.35, nf=4, why=why)
+    s.mos(f'MWD{index}', 'pfet_01v8_lvt', 'V2', 'VDD', 'V2', 'VDD', 12, 0.35, nf=3, why=why)
 for index in 'ab':
     s.mos(f'MPI{index}', 'pfet_01v8_lvt', 'VSS', 'V2', 'VSS', 'VDD', 4, 0.35, why='as a comparator PMOS input' if index == 'a' else None)
     s.mos(f'MNI{index}', 'nfet_01v8_lvt', 'VDD', 'V2', 'VDD', 'VSS', 1, 0.15, why='as a comparator NMOS input' if index == 'a' else None)

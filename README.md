@@ -55,7 +55,7 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 ![Layout of the time-amplifier core](doc/plots/tdc_ta_core_layout.png)
 
-`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches, the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. The core is 30,600 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 140 fF of wiring and fringe (V1, V1R, V2; core configuration's run of 09:03 on 2026-12-21), about 10 fF of it a unit. Under the array sit two 2 um trim units on C1 and C1R (about 9 fF each, for the comparator inputs' state between ST2 and SP2). The three dummy switches on C2 are copies of C2's own switch with the gate held off and both diffusions on V2, so C2 carries four switches' drain and inner-node strips against one on C1, and no dummy holds a voltage across its channel while C2 floats between reset and conversion. The failure notes on the core's layout parasitics, on ta_gain's short reset and on C2's idle leakage tell how the extracted gain came to agree with the slope ratio.
+`make core` draws the amplifier core with one Magic script, `layout/tdc_ta_core.tcl`, from the kit's MIM capacitor cell and transistors painted in place. The twelve 100 fF units of C1, C1R and C2 sit in one row in the order C2 C2 C2 C2 C1R C1 C1 C1R C2 C2 C2 C2, which puts all three centroids at the row's centre, with a ring of 30 dummy units whose plates are tied to VSS. Each unit leaves the array through the gap on its left, so every unit carries the same stub. Below the array, the rows from the top are the capacitor and dump switches (12/0.35 um in three fingers), the reset and pedestal switches, the reset-phase logic in a PMOS and an NMOS row of one order, the cascodes and the sources. The four source and cascode fingers of each leg are interdigitated in the order 1 2 3 1 2 3 3 2 1 3 2 1 with a dummy at each end. Right of the spines sit the decoupling of VBP and VBPC and two MIM capacitors on the C2 leg's inner nodes, 5.6 um on X3 and 8.7 um on S3, with their bottom plates on VDD. Once a switch leaves saturation its inner nodes follow its capacitor, and the charge they take costs C1 four times the share it costs C2, so the gain fell with the residue at the hot corners; these two capacitors give C2's leg a similar share, and the narrower switches bring down the gain at small residues, which the hot corners had high (failure note on the gain's fall at the hot corners). The core is 30,637 um2. Its configuration of kind analog (`signoff/tdc_ta_core.toml`) passes DRC, LVS and extraction and catches a C2 unit left off its bus (`tests/faults/core_c2_unit_open.patch`), and every bench of the column configuration now simulates the extracted core. The extracted capacitor nets carry 32, 38 and 137 fF of wiring and fringe (V1, V1R, V2; the core's extraction in the ta_gain runs of 04:43 on 2026-12-22), about 10 fF of it a unit. Under the array sit two 2 um trim units on C1 and C1R (about 9 fF each, for the comparator inputs' state between ST2 and SP2). The three dummy switches on C2 are copies of C2's own switch with the gate held off and both diffusions on V2, so C2 carries four switches' drain and inner-node strips against one on C1, and no dummy holds a voltage across its channel while C2 floats between reset and conversion. The failure notes on the core's layout parasitics, on ta_gain's short reset and on C2's idle leakage tell how the extracted gain came to agree with the slope ratio.
 
 ### Model
 
@@ -69,18 +69,18 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass and before the STOP samplers' source precharge, which has not been run at these corners. The amplifier's (ta_gain, extracted core with the dummy switches' both sides on V2) are from the runs of 09:11 and 09:31 on 2026-12-21. The STOP sampler's are from the runs of 01:09 on 2026-12-22, with its sources precharged; at sf_1v62_m40 its margin fell from 116 to 35 ps with the precharge. At ff_1v62_125, where C2 used to charge before the conversion, ta_late also reads 3.852 to 4.074 with C2 136 mV below C1R (run of 09:10).
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass and before the STOP samplers' source precharge, which has not been run at these corners. The amplifier's (ta_gain on the extracted core, with 12 um switches and the inner-node load on C2's leg, ST1 and SP1 driven through the residue block's output inverters) are from the crossed ta_gain run of 04:43 on 2026-12-22 at ff_1v62_125 and, at the other five, from that run's deck with each corner's models (runs of 04:50 to 04:55). The STOP sampler's are from the runs of 01:09 on 2026-12-22, with its sources precharged; at sf_1v62_m40 its margin fell from 116 to 35 ps with the precharge. At ff_1v62_125, where C2 used to charge before the conversion, ta_late read 3.852 to 4.074 with C2 136 mV below C1R on the core before those changes (run of 09:10 on 2026-12-21); it was not run there again.
 
 | Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Sampler decisions after the delayed tick | Amplifier gain, 10 to 250 ps |
 |---|---|---|---|---|---|
-| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 224 ps) | 3.853 to 4.089 |
-| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (154 ps) | 3.870 to 3.974 |
-| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-142 ps, as at ss_1v62_m40) | 4.112 to 4.686 (over 4.16 from 10 to 120 ps) |
-| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (132 ps) | 3.805 to 3.942 (under 3.84 at 10 and 20 ps) |
-| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (35 ps) | 3.928 to 4.018 |
-| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (100 ps) | 3.959 to 4.017 |
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 224 ps) | 3.944 to 4.103 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (154 ps) | 3.886 to 3.953 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-142 ps, as at ss_1v62_m40) | 4.051 to 4.640 (over 4.16 from 10 to 40 ps) |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (132 ps) | 3.841 to 3.934 |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (35 ps) | 3.950 to 3.989 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (100 ps) | 3.950 to 3.976 |
 
-The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
+The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones), and misses only at ss_1v62_m40_rclow. At the other crossings of process, supply and temperature it reads 3.951 to 4.035 at ss, 1.98 V, 125 C, 3.930 to 3.977 at ff, 1.62 V, -40 C and 3.938 to 4.083 at ff, 1.98 V, 125 C (the same deck, runs of 04:50). With mismatch at ff_1v62_125, 6 of the 30 samples give no conversion, because the phase detector's UP flag never sets (crossed_amplifier_mismatch in `signoff/pending`). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
 
 ## Using it
 
