@@ -208,10 +208,10 @@ gain is held at fast transistors, 1.62 V and 125 C (row ``ta_gain_fast_hot``), w
 fall most with the residue.
 
 .. image:: plots/ta_gain.png
-   :alt: Time-amplifier gain against residue at the four corners
+   :alt: Time-amplifier gain against residue at the four corners and at ff, 1.62 V, 125 C
 
 The plot is drawn by ``scripts/plot_gain.py`` from the ``ta_gain`` and ``ta_wide`` runs of the CI
-run on 469f442 (15:07 on 2026-12-21).
+run on 1c4c381 (04:55 on 2026-12-22).
 
 C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
 1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the
@@ -320,12 +320,12 @@ Supply current
 --------------
 
 The specification's row is missed. At 1.8 V and typical, converting at 1 MS/s with 20 ns
-intervals, the column and the controller's output buffers draw 169.8 uA on average over whole
-slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on 1f13a72). The
+intervals, the column and the controller's output buffers draw 169.6 uA on average over whole
+slots (``supply`` bench, transistors, the controller co-simulated in Icarus, CI run on 1c4c381). The
 controller is part of the converter, and its own logic draws nothing in that simulation. The
 OpenROAD flow estimates it at 2.17 mW at typical and 100 MHz with one net in ten toggling each
 cycle, about 1.2 mA at 1.8 V, because none of its 195 flip-flops is clock-gated yet. The
-``supply`` bench adds that estimate to the simulated figure, so the row reads 1378 uA, far
+``supply`` bench adds that estimate to the simulated figure, so the row reads 1377 uA, far
 over the specification's 300 uA. It stays missed until the rarely written registers are gated.
 The routed controller has not been simulated on the kit's cell transistors.
 
@@ -347,8 +347,10 @@ Known limitations
   found by the model's block runs and are not mended yet.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
   ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 1f13a72).
-- The comparators' offsets move the zero-residue output interval by 147 ps at 1 sigma, which can
-  push F(a) out of range on some dice.
+- The comparators' offsets move the zero-residue output interval by 158 ps at 1 sigma (CI run on
+  1c4c381), which can push F(a) out of range on some dice.
+- With mismatch at fast transistors, 1.62 V and 125 C, 6 of 30 samples give no conversion,
+  because the phase detector's UP flag never sets. The mismatch rows run at typical only.
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver
   settings, because one corner costs about 14 CPU-hours. Only the near-tick and steady-tick
   benches' conversions have.

@@ -175,7 +175,7 @@ Review of the first circuits and the revised plan
    * - R5
      - The switches leave 0.25 V on the cascode at ss_1v62_m40, and the gain compresses with residue.
      - medium
-     - Switches of 16/0.35 um in four fingers: at ss_1v62_m40 the source keeps 0.33 V and the cascode 0.36 V at the top crossing of a 500 ps residue.
+     - Switches of 12/0.35 um in three fingers (16 um until case 5 in the table above): at ss_1v62_m40 the source keeps 0.29 V and the cascode 0.39 V at the top crossing of a 500 ps residue (run of 04:57 on 2026-12-22 on the extracted core), and the gain there holds 3.963 to 3.967.
      - ``ta_gain`` and ``ta_wide`` at every corner (gain at 10 to 500 ps).
    * - R6
      - UP's width depends on the residue, so the 10 ps gain reads high.

@@ -316,3 +316,10 @@ runs, for the same figures, so this session's machine ran the same benches about
 faster; the CPU figures of runs on different sessions' machines do not compare. The run on 9aa348c (started
 02:14, the benches' argument check moved into ``scripts/tdc_rig.tcl``, the same row table) took
 26.3 minutes wall and 89.6 CPU-minutes (user 88.9, system 0.7).
+
+The CI run on 1c4c381 (started 04:55 on 2026-12-22), with the amplifier's narrower switches and
+C2's inner-node load and with ST1 and SP1 driven through the residue block's inverters, took 27.5
+minutes wall and 94.9 CPU-minutes (user 94.1, system 0.8), about 48 minutes wall at two cores by
+the same estimate. One other simulation shared the machine for its first two minutes. Its 35
+``ta_gain`` runs, one more than before for the row at fast transistors, 1.62 V and 125 C, took 58.2
+CPU-minutes, 85 to 122 CPU seconds a run.

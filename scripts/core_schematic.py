@@ -26,7 +26,7 @@ for n, out, on, off, units in legs:
     s.group('cascode and steering pair')
     s.mos(f'MC{n}', 'pfet_01v8_lvt', f'X{n}', 'VBPC', f'S{n}', 'VDD', 16, 0.35, nf=4, why='wide, so S keeps 0.3 V at 1.62 V')
     s.mos(f'MW{n}', 'pfet_01v8_lvt', out, on, f'X{n}', 'VDD', 12, 0.35, nf=3,
-          why='12 um: X high enough that the switch stays saturated up the ramp, 8 um starves the cascode at ss cold')
+          why='12 um: X sits 65 mV higher than at 16 um, so the switch leaves saturation later in the ramp; 8 um starves the cascode at ss cold')
     s.mos(f'MK{n}', 'pfet_01v8_lvt', f'K{n}', off, f'X{n}', 'VDD', 12, 0.35, nf=3, why='dump side, same as the cap side')
     s.mos(f'MA{n}', 'nfet_01v8', f'K{n}', 'ARM', 'VSS', 'VSS', 4, 0.15, why='dump to ground while armed')
     s.group(f'{units} x 100 fF')

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Time-amplifier gain against residue at every corner, from the ta_gain and ta_wide runs of one
-signoff run (default build/signoff/potter_tdc), as doc/plots/ta_gain.png."""
+"""Time-amplifier gain against residue at every corner and at ff, 1.62 V, 125 C, from the ta_gain
+and ta_wide runs of one signoff run (default build/signoff/potter_tdc), as doc/plots/ta_gain.png."""
 import os
 import re
 import sys
@@ -9,7 +9,9 @@ import matplotlib
 matplotlib.use('Agg')
 import matplotlib.pyplot as plt
 
-CORNERS = ['tt_1v80_27', 'ss_1v62_125', 'ss_1v62_m40', 'ff_1v98_m40']
+CORNERS = ['tt_1v80_27', 'ss_1v62_125', 'ss_1v62_m40', 'ff_1v98_m40', 'ff_1v98_m40_temp_125_vdd_1.62']
+# the row ta_gain_fast_hot runs the fast corner at 1.62 V and 125 C
+LABELS = {'ff_1v98_m40_temp_125_vdd_1.62': 'ff, 1.62 V, 125 C'}
 
 
 def bench_points(run, bench, figure):
@@ -44,13 +46,13 @@ def main():
     for corner in CORNERS:
         points = sorted(gain[corner] + wide[corner])
         axes.plot([r for r, _ in points], [g for _, g in points], marker='o', markersize=3,
-                  label=corner)
+                  label=LABELS.get(corner, corner))
     axes.set_xscale('log')
     axes.set_xlabel('residue (ps)')
     axes.set_ylabel('gain')
     axes.set_title('Time-amplifier gain, extracted core', fontsize=10)
     axes.grid(True, which='both', linewidth=0.3)
-    axes.legend(fontsize=7, loc='lower right')
+    axes.legend(fontsize=7, loc='upper right')
     figure.tight_layout()
     figure.savefig(png)
 

@@ -19,28 +19,29 @@ Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit 9aa348c, started at 02:14 on 2026-12-22 (the same figures as the run on 1f13a72 of 01:43, before the benches' argument check moved into `scripts/tdc_rig.tcl`), with an empty HOME, on the STOP samplers with their sources precharged and the residue block's present delays. Against the run on 7448fc3 (17:36 on 2026-12-21), before that change, the datasheet's row table reads the same figures except the supply current (169.7 to 169.8 uA for the column and buffers), the ring ticks over a Vernier step (by 0.2% at most) and the new steady-tick row, which CI does not measure; the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 1c4c381, started at 04:55 on 2026-12-22, with an empty HOME, on the amplifier core with 12 um switches and the inner-node load on C2's leg. The amplifier benches there drive ST1 and SP1 through the residue block's own output inverters, and SP1 carries the freeze latch's input, so SP1 reaches the amplifier about 4 ps after ST1 at zero residue and the zero-residue output interval now reads 20 to 32 ps (it read -10 to -1 ps with kit buffers on both). Against the CI run on 9aa348c (02:14 on 2026-12-22), the other rows that changed are the supply current (169.8 to 169.6 uA for the column and buffers) and the bias settling (by 1 ns); the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.950 to 3.973 | ss_1v62_125 3.966 to 4.128, ss_1v62_m40 3.993 to 4.017, ff_1v98_m40 3.890 to 3.985 | 3.84 to 4.16 | CI run |
-| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.919 to 4.016 at 125 C | ss_1v62_125 3.961 to 4.069, ff at 1.98 V and 125 C 3.856 to 4.090 | 3.84 to 4.16 (own row) | CI run |
-| C1R above C2 when that conversion starts | 135.8 mV at 125 C | 129.8 mV ss_1v62_125, 145.2 mV ff at 1.98 V and 125 C | above 0 (own row) | CI run |
-| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.04 | 4.01 to 4.04 | 3.84 to 4.16 (own row) | CI run |
-| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.912 to 3.954, ss_1v62_m40 3.979 to 3.988 | 3.84 to 4.16 (own row, slow corners) | CI run |
-| Gain spread, 30 mismatch samples, extracted core | 0.65% | | 1% | CI run |
-| Zero-residue output interval, and its spread over the run | -2.3 ps, 0.0 ps | -10.4 to -0.6 ps, 0.04 to 0.1 ps | 40 ps, 0.5 ps (own rows) | CI run |
-| Zero-residue output interval over 30 mismatch samples | -258 to +268 ps (1 sigma 147 ps) | | 40 ps (own row) | CI run |
-| Reset delay Trd, extracted core | 130 ps | 113 to 146 ps | 80 to 150 ps (plan) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.945 to 3.953 | ss_1v62_125 3.960 to 4.126, ss_1v62_m40 3.969 to 4.010, ff_1v98_m40 3.913 to 3.971 | 3.84 to 4.16 | CI run |
+| The same at fast transistors, 1.62 V and 125 C | | 3.944 to 4.103 | 3.84 to 4.16 (own row) | CI run |
+| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.952 to 4.031 at 125 C | ss_1v62_125 3.957 to 4.073, ff at 1.98 V and 125 C 3.937 to 4.080 | 3.84 to 4.16 (own row) | CI run |
+| C1R above C2 when that conversion starts | 136.0 mV at 125 C | 129.8 mV ss_1v62_125, 145.4 mV ff at 1.98 V and 125 C | above 0 (own row) | CI run |
+| Slope ratio of C1 against C2 in the amplifier, extracted core | 4.00 | 3.96 to 4.01 | 3.84 to 4.16 (own row) | CI run |
+| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.945 to 3.957, ss_1v62_m40 3.963 to 3.967 | 3.84 to 4.16 (own row, slow corners) | CI run |
+| Gain spread, 30 mismatch samples, extracted core | 0.62% | | 1% | CI run |
+| Zero-residue output interval, and its spread over the run | 23.9 ps, 0.04 ps | 20.2 to 32.1 ps, 0.01 to 0.11 ps | 40 ps, 0.5 ps (own rows) | CI run |
+| Zero-residue output interval over 30 mismatch samples | -243 to +367 ps (1 sigma 158 ps) | | 40 ps (own row) | CI run |
+| Reset delay Trd, extracted core | 128 ps | 112 to 144 ps | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
-| Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.8 uA; with the controller's logic (flow estimate 2.17 mW) 1378 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
+| Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.6 uA; with the controller's logic (flow estimate 2.17 mW) 1377 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.74 | 15.01 to 16.93 | 13.5 to 18 (own row) | CI run |
 | STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (124 ps to spare) | 0 ss_1v62_125 (273 ps) and ff_1v98_m40 (132 ps), 1 ss_1v62_m40 (142 ps late) | 0 (own row) | CI run |
-| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22 |
-| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes on the samplers before their source precharge and the earlier residue path, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 on 2026-12-21 |
-| Drawn core: DRC, LVS, area | clean, match, 30,600 um2 | | | CI run, `signoff/tdc_ta_core.toml` |
+| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22, amplifier core before its switches were narrowed |
+| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes on the samplers before their source precharge and the earlier residue path, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 on 2026-12-21, amplifier core before its switches were narrowed |
+| Drawn core: DRC, LVS, area, slope ratio of the core alone | clean, match, 30,637 um2, 3.90 | 3.85 to 4.01 | 3.84 to 4.16 (own row) | CI run, `signoff/tdc_ta_core.toml` (SIGNOFF PASS) |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
 | Model against transistors, typical sweep across one coarse boundary | 3 LSB at most over 6 of the 20 points | | 1 LSB | make model POINTS=6, run of 21:42 |
@@ -122,9 +123,9 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | 30 ns of the test-mode window, trtol 1, bypass on | 1,296 points, 65 CPU s (1,915 points at ff_1v98_m40) | PWL-driven window deck |
 | column bench span part, bypass on, reltol 1e-3 | 10,219 points, 583 CPU s | column run of 10:51 |
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
-| ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 255 to 313 CPU s with eight runs at once (CI run of 21:55, 162 CPU-minutes for its 34 runs), about 240 CPU s with four (CI run) | |
-| ta_wide, one slow corner | 164 to 166 CPU s | CI run of 21:55 |
-| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 61 to 66 CPU s | CI run |
+| ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 85 to 122 CPU s with four runs at once, 58.2 CPU-minutes for its 35 runs | CI run on 1c4c381 |
+| ta_wide, one slow corner | 89 to 94 CPU s | CI run on 1c4c381 |
+| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 39 to 53 CPU s | CI run on 1c4c381 |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
 | near_tick, one corner: a free-running run, four rounds of eight short runs and six conversions | 5,078 CPU s at tt_1v80_27, 5,662 at ff_1v98_m40 and 3,618 at ss_1v62_125 with eight to thirteen runs sharing eight cores; about 1.6 GB a run | near-tick runs started 00:16 and 01:00 on 2026-12-22 |
@@ -132,8 +133,9 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 26.3 minutes wall, 89.6 CPU-minutes (user 88.9, system 0.7), with nothing else on the machine | CI run on 9aa348c, started 02:14 on 2026-12-22, the same row table as the run on 1f13a72 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 23.8 minutes wall, 79.5 CPU-minutes (user 78.8, system 0.7), with nothing else on the machine; ta_gain's run at tt_1v80_27 took 87 CPU s for the same figures as the earlier runs' 224 to 287, so the benches ran about three times faster here than on the machine of those runs | CI run on 1f13a72, started 01:43 on 2026-12-22 |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 27.5 minutes wall, 94.9 CPU-minutes (user 94.1, system 0.8), with one other simulation on the machine for its first two minutes | CI run on 1c4c381, started 04:55 on 2026-12-22, on the amplifier core with 12 um switches and C2's inner-node load |
+| the same on 9aa348c | 26.3 minutes wall, 89.6 CPU-minutes (user 88.9, system 0.7), with nothing else on the machine | CI run on 9aa348c, started 02:14 on 2026-12-22, the same row table as the run on 1f13a72 |
+| the same on 1f13a72 | 23.8 minutes wall, 79.5 CPU-minutes (user 78.8, system 0.7), with nothing else on the machine; ta_gain's run at tt_1v80_27 took 87 CPU s for the same figures as the earlier runs' 224 to 287, so the benches ran about three times faster here than on the machine of those runs | CI run on 1f13a72, started 01:43 on 2026-12-22 |
 | whole CI on a clean clone, 8 cores, at most four simulations at once | 40.0 minutes wall, 140.0 CPU-minutes (user 138.9, system 1.0), with nothing else on the machine | CI run on 73fe125, started 18:18 on 2026-12-21, the same benches and figures as the run on 7448fc3 |
 | the same on 7448fc3 | 36.2 minutes wall, 123.0 CPU-minutes (user 122.0, system 0.9), with nothing else on the machine | CI run on 7448fc3, started 17:36 on 2026-12-21 |
 | the same on 69dc2d0 | 42.6 minutes wall, 148.1 CPU-minutes (user 147.1, system 1.0), with nothing else on the machine | CI run on 69dc2d0, started 16:00 on 2026-12-21, the same figures as the run on 469f442 |
