@@ -422,33 +422,17 @@ foreach {name net x} {trim1 V1 62.0 trim2 V1R 52.0} {
     rect metal4 [expr {$x + 1.15}] [expr {$bus_y($kind) - 0.5}] [expr {$x + 1.65}] [expr {$y + 1.5}]
 }
 
-# decoupling of VBP and VBPC to VDD, right of the spines
+# MIM to VDD right of the spines: VBP and VBPC decoupling, then the C2 leg's inner-node load
 set x_dec [expr {$x_end + 4.0}]
-foreach {name net y} {decouple_vbp VBP 8.0 decouple_vbpc VBPC 34.0} {
-    grid_box $x_dec $y $x_dec $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22 nx 1 ny 1
-    # top plate to its spine at mid-height
-    set ym [expr {$y + 11.0}]
-    rect metal4 [expr {$spine_x($net) - 0.25}] [expr {$ym - 0.5}] [expr {$x_dec + 2.0}] [expr {$ym + 0.5}]
-    via3 $spine_x($net) $ym
-    rect metal3 [expr {$spine_x($net) - 0.15}] [expr {[dict get $spine_low $net] - 0.6}] [expr {$spine_x($net) + 0.15}] [expr {$ym + 0.25}]
-    # bottom plate strip over the top to the VDD spine
-    set xs [expr {$x_dec + 23.3}]
-    set yt [expr {$y + 23.5}]
-    rect metal4 [expr {$xs - 0.25}] [expr {$y + 11.0}] [expr {$xs + 0.25}] [expr {$yt + 0.5}]
-    rect metal4 [expr {$spine_x(VDD) - 0.25}] [expr {$yt - 0.5}] [expr {$xs + 0.25}] [expr {$yt + 0.5}]
-    via3 $spine_x(VDD) $yt
-    rect metal3 [expr {$spine_x(VDD) - 0.15}] [expr {[dict get $spine_low VDD] - 0.6}] [expr {$spine_x(VDD) + 0.15}] [expr {$yt + 0.25}]
-}
-
-# inner-node load of the C2 leg on X3 and S3, above the decoupling, bottom plates to VDD
-foreach {name net y side} {inner_x3 X3 62.0 5.6 inner_s3 S3 72.0 8.7} {
+foreach {name net y side} {decouple_vbp VBP 8.0 22 decouple_vbpc VBPC 34.0 22 inner_x3 X3 62.0 5.6 inner_s3 S3 72.0 8.7} {
     grid_box $x_dec $y $x_dec $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny 1
+    # top plate to its spine at mid-height
     set ym [expr {$y + $side / 2.0}]
     rect metal4 [expr {$spine_x($net) - 0.25}] [expr {$ym - 0.5}] [expr {$x_dec + 2.0}] [expr {$ym + 0.5}]
     via3 $spine_x($net) $ym
     rect metal3 [expr {$spine_x($net) - 0.15}] [expr {[dict get $spine_low $net] - 0.6}] [expr {$spine_x($net) + 0.15}] [expr {max($ym + 0.25, [dict get $spine_high $net] + 0.2)}]
+    # bottom plate strip over the top to the VDD spine
     set xs [expr {$x_dec + $side + 1.3}]
     set yt [expr {$y + $side + 1.5}]
     rect metal4 [expr {$xs - 0.25}] $ym [expr {$xs + 0.25}] [expr {$yt + 0.5}]
