@@ -25,7 +25,7 @@ Vsp1 sp1_src 0 pwl(0 0 33.0n 0 33.05n {vdd} 36.3n {vdd} 36.35n 0
 .include $ROOT/spice/tdc_ta.sp
 .include $ROOT/benches/timing_options.sp
 
-.save v(vdd) v(st2) v(sp2) v(xta.v1r) v(xta.v2)
+.save v(vdd) v(st1) v(sp1) v(st2) v(sp2) v(xta.v1r) v(xta.v2)
 .tran 1p 3039n 0 2n
 
 .control
@@ -35,6 +35,7 @@ let half = 0.5 * supply_level
 compose residues values 0 10 250
 let slots = length(residues)
 let tout = vector(slots)
+let tin = vector(slots)
 let st2_count = vector(slots)
 let sp2_count = vector(slots)
 
@@ -45,8 +46,8 @@ let st2_rise = (st2_high[1,points-1] - st2_high[0,points-2]) gt 0.5
 let sp2_rise = (sp2_high[1,points-1] - sp2_high[0,points-2]) gt 0.5
 let times = time[1,points-1]
 
-* each slot from FRST falling to its end; C1R over C2 just before ST1. ST2 to SP2 is measured as
-* one interval, since a time found near 3 us keeps only whole picoseconds
+* each slot from FRST falling to its end; C1R over C2 just before ST1. ST1 to SP1 and ST2 to SP2
+* are measured as intervals, since a time found near 3 us keeps only whole picoseconds
 let j = 0
 while j < slots
   let t0 = 59n + j * 1000n
@@ -54,6 +55,8 @@ while j < slots
   let tst1 = t0 + 960n
   meas tran tout_slot trig v(st2) val=$&half rise=1 td=$&t0 targ v(sp2) val=$&half rise=1 td=$&t0
   let tout[j] = tout_slot
+  meas tran tin_slot trig v(st1) val=$&half rise=1 td=$&t0 targ v(sp1) val=$&half rise=1 td=$&t0
+  let tin[j] = tin_slot
   let inslot = (times ge t0) and (times lt t1)
   let st2_count[j] = mean(st2_rise * inslot) * length(times)
   let sp2_count[j] = mean(sp2_rise * inslot) * length(times)
@@ -64,10 +67,10 @@ while j < slots
   let j = j + 1
 end
 
-* gain of each residue against the zero-residue conversion of slot 1
+* gain of each residue against the zero-residue conversion of slot 1, both intervals on the pins
 let k = 1
 while k < slots
-  let g = (tout[k] - tout[0]) / (residues[k] * 1e-12)
+  let g = (tout[k] - tout[0]) / (tin[k] - tin[0])
   echo "gain = $&g"
   let k = k + 1
 end

@@ -22,7 +22,7 @@ Vsp1 sp1_src 0 pwl(
 .include $ROOT/spice/tdc_ta.sp
 .include $ROOT/benches/timing_options.sp
 
-.save v(vdd) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
+.save v(vdd) v(st1) v(sp1) v(st2) v(sp2) v(xta.up) v(xta.dn) v(xta.v1) v(xta.v2) v(vped)
 .tran 1p 217n 0 50p
 
 .control
@@ -33,6 +33,7 @@ compose residues values 300 400 500
 let count = length(residues)
 let slots = 2 * count
 let tout = vector(slots)
+let tin = vector(slots)
 let st2_count = vector(slots)
 let sp2_count = vector(slots)
 
@@ -50,17 +51,21 @@ while j < slots
   let t1 = t0 + 29n + 4n * (j eq (slots - 1))
   meas tran tst2 when v(st2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tsp2 when v(sp2)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran tst1 when v(st1)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran tsp1 when v(sp1)=$&half rise=1 from=$&t0 to=$&t1
   let tout[j] = tsp2 - tst2
+  let tin[j] = tsp1 - tst1
   let inslot = (times ge t0) and (times lt t1)
   let st2_count[j] = mean(st2_rise * inslot) * length(times)
   let sp2_count[j] = mean(sp2_rise * inslot) * length(times)
   let j = j + 1
 end
 
-* gain of each residue against the zero-residue conversion just before it
+* gain of each residue against the zero-residue conversion just before it, both
+* intervals taken on the pins
 let k = 0
 while k < count
-  let g = (tout[2 * k + 1] - tout[2 * k]) / (residues[k] * 1e-12)
+  let g = (tout[2 * k + 1] - tout[2 * k]) / (tin[2 * k + 1] - tin[2 * k])
   echo "gain_wide = $&g"
   let k = k + 1
 end

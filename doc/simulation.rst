@@ -245,8 +245,8 @@ tt_1v80_27 agree with ``ta_gain``'s within 0.024 at 10 ps and 0.004 at 250 ps (r
 
 The amplifier benches drive ST1 and SP1 as the residue block does. A kit buffer gives the edge, and
 the block's two output inverters (0.42/0.84 um, then 1.26/2.52 um) follow with their wires of 1 and
-4 fF; SP1 also carries the freeze latch's input. ``ta_gain`` takes both intervals on the pins, so
-the gain is the output's step over the input's step. On the core before its switches were
+4 fF; SP1 also carries the freeze latch's input. ``ta_gain``, ``ta_wide`` and ``ta_late`` take
+both intervals on the pins, so the gain is the output's step over the input's step. On the core before its switches were
 narrowed, at fast transistors, 1.62 V and 125 C, the gain at 250 ps read 3.8408 with the bench's
 largest step of 50 ps, 3.8408 with 10 ps and 3.8404 with 5 ps (scratch runs of 03:25 to 03:40 on
 2026-12-22). The row ``ta_gain_fast_hot`` runs ``ta_gain`` there once more, nominal only, since the
