@@ -169,7 +169,8 @@ conversion, so the pair's fine code is F(a_T) plus the step tau_k in fine codes,
 test tick's own offset. The same-phase pair (TM_SAME) gives F(a_T) alone. The test tick is set so
 that a_T and a_T plus a tick stay in the Vernier's range: the mean of a_T over the four dither
 settings was 36.9 ps at tt_1v80_27, 41.0 ps at ss_1v62_125 and 14.0 ps at ff_1v98_m40 in the
-steady-tick runs, and the largest pair code 22, 21 and 21. At ff_1v98_m40 the four same-phase
+steady-tick runs, and the largest pair code 22, 21 and 21 (on the amplifier core before its switches
+were narrowed). At ff_1v98_m40 the four same-phase
 codes read 2, 2, 2 and 1, so none is clipped at 0, but their mean of 1.75 is under the 2 that
 the project's row f0_floor asks. Each pair is converted at the four TM_DITHER settings, which move
 the injected STOP by about a quarter LSB each, so that the mean of the four codes does not depend on
@@ -211,7 +212,7 @@ fall most with the residue.
    :alt: Time-amplifier gain against residue at the four corners and at ff, 1.62 V, 125 C
 
 The plot is drawn by ``scripts/plot_gain.py`` from the ``ta_gain`` and ``ta_wide`` runs of the CI
-run on 1c4c381 (04:55 on 2026-12-22).
+run on c19f55a (05:29 on 2026-12-22).
 
 C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
 1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the

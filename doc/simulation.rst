@@ -322,4 +322,6 @@ C2's inner-node load and with ST1 and SP1 driven through the residue block's inv
 minutes wall and 94.9 CPU-minutes (user 94.1, system 0.8), about 48 minutes wall at two cores by
 the same estimate. One other simulation shared the machine for its first two minutes. Its 35
 ``ta_gain`` runs, one more than before for the row at fast transistors, 1.62 V and 125 C, took 58.2
-CPU-minutes, 85 to 122 CPU seconds a run.
+CPU-minutes, 85 to 122 CPU seconds a run. The run on c19f55a (started 05:29), where ``ta_wide`` and
+``ta_late`` take the input step on the pins too, took 27.7 minutes wall and 95.4 CPU-minutes
+(user 94.6, system 0.8) with nothing else on the machine.

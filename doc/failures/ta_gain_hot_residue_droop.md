@@ -10,6 +10,6 @@
 3. Switches of 12 um in place of 16 um, alone. It read 3.848 to 4.085 at the nine crossings, but 3.771 at ff_1v98_m40_rchigh (21% worse).
 4. Both together, with no trim: 12 um switches, and 68 and 158 fF on X3 and S3. The narrower switch lowers the gain at small residues, most at the hot corners. The inner-node load raises it, most at large residues at the hot corners. It read 3.875 to 4.122 at the nine crossings, 4.664 at ss_1v62_m40_rclow and 3.806 at ff_1v98_m40_rchigh.
 
-**Fix.** The fourth is in the product. The switches MW, MK and the dummies MWD are 12/0.35 um in three fingers, and two MIM capacitors, CX3 (5.6 um) and CS3 (8.7 um), sit on X3 and S3 with their bottom plates on VDD, drawn beside the decoupling. On the drawn and extracted core, in the CI run on 1c4c381 (04:55 on 2026-12-22), ta_gain reads 3.945 to 3.953 at tt_1v80_27, 3.960 to 4.126 at ss_1v62_125, 3.969 to 4.010 at ss_1v62_m40, 3.913 to 3.971 at ff_1v98_m40 and 3.944 to 4.103 at fast transistors, 1.62 V and 125 C. The other crossings read 3.886 to 4.083, ss_1v62_m40_rclow 4.051 to 4.640 and ff_1v98_m40_rchigh 3.841 to 3.934 (runs of 04:50 to 04:55). ta_wide reads 3.945 to 3.967 and ta_late at 125 C 3.937 to 4.080, where ff at 1.98 V read 3.856 before. The core still passes DRC and LVS, and its own slope ratio now reads 3.85 to 4.01, above 3.84 at every corner for the first time, so its configuration signs off.
+**Fix.** The fourth is in the product. The switches MW, MK and the dummies MWD are 12/0.35 um in three fingers, and two MIM capacitors, CX3 (5.6 um) and CS3 (8.7 um), sit on X3 and S3 with their bottom plates on VDD, drawn beside the decoupling. On the drawn and extracted core, in the CI run on 1c4c381 (04:55 on 2026-12-22), ta_gain reads 3.945 to 3.953 at tt_1v80_27, 3.960 to 4.126 at ss_1v62_125, 3.969 to 4.010 at ss_1v62_m40, 3.913 to 3.971 at ff_1v98_m40 and 3.944 to 4.103 at fast transistors, 1.62 V and 125 C. The other crossings read 3.886 to 4.083, ss_1v62_m40_rclow 4.051 to 4.640 and ff_1v98_m40_rchigh 3.841 to 3.934 (runs of 04:50 to 04:55). ta_wide reads 3.946 to 3.967 and ta_late at 125 C 3.937 to 4.080 (CI run on c19f55a, both on pin intervals), where ff at 1.98 V read 3.856 before. The core still passes DRC and LVS, and its own slope ratio now reads 3.85 to 4.01, above 3.84 at every corner for the first time, so its configuration signs off.
 
 **Not explained.** The excess at small residues at the hot corners (4.10 to 4.16 at 10 ps before the change) and the deficit at cold corners at 1.98 V (3.87 to 3.90) come from the switches' edges, not from the capacitor ratio or the readout. They were not isolated further.
