@@ -48,12 +48,14 @@ steady-tick: all
 convergence: all
 	signoff sim benches/convergence.toml convergence --corner tt_1v80_27,ff_1v98_m40
 
-# each block's shortest bench at the corners that the locked ones leave out
+# each block's shortest bench at the corners that the locked ones leave out; the residue block's
+# is the model's block runs, with no transistor point
 CROSSED := ff_1v62_125,ss_1v98_m40,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,sf_1v62_m40,fs_1v62_m40
 crossed: all
 	@for bench in comparator sampler bias_startup ring_vernier ta_gain ta_wide ta_late; do \
 	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
 	done
+	signoff sim benches/crossed.toml model --corner $(CROSSED) -D model_corners=$(CROSSED) -D model_points=0
 
 # the drawn time-amplifier core
 core: build/layout/tdc_ta_core.gds

@@ -379,8 +379,12 @@ module tdc_ctrl (
   // A negative count (STOP before the first tick) reads as 0, and counts and
   // codes saturate at their widths.
   wire [5:0]  offset    = 6'(({1'b0, F0Q} + 8'd2) >> 2);
-  wire [2:0]  back      = p_frozen - p_stop;
-  wire [16:0] diff      = n_frozen - {14'd0, back};
+  // The ring freezes a fixed delay after SP1, which the block runs put 7 to 8 rises
+  // after SP1's tick over the locked and crossed corners. The count therefore steps
+  // back 4 to 11 ticks, read from the phases modulo eight, and not 0 to 7.
+  wire [2:0]  back_mod  = p_frozen - p_stop;
+  wire [3:0]  back      = back_mod < 3'd4 ? {1'b1, back_mod} : {1'b0, back_mod};
+  wire [16:0] diff      = n_frozen - {13'd0, back};
   wire [12:0] coarse    = diff[16] ? 13'd0 : (|diff[15:13] ? 13'h1fff : diff[12:0]);
   wire [19:0] weighted  = 20'(coarse[12:3] * prefix[8]) + {10'd0, prefix[coarse[2:0]]};
   wire [20:0] code_full = {1'b0, weighted} + {15'd0, offset} - {16'd0, fine_held};

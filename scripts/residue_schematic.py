@@ -8,7 +8,7 @@ P = dict(
     # phase delay: second stage long channel
     dl=0.95, dln=0.42, dlp=0.84, ol=0.3,
     # ST1 delay: second stage shorter, sets the residue offset a
-    sl=1.10, bl=1.35, orp=0.84, kpl=0.5,
+    sl=1.10, bl=1.35, orp=0.84, kpl=2.0,
     # STOPS driver
     sbn=1.68, sbp=3.36,
     # dither units: gate capacitance of a pfet
@@ -187,7 +187,7 @@ inv('DB3', 'plb', 'pmb')
 inv('DB4', 'pmb', 'dphb')
 nand('GB', ['TM', 'VDD', 'stopi', 'dphb'], 'tickb')
 
-group('tick OR: any tick pulls the shared node up, so every input sees the same path')
+group('tick OR: any tick pulls the shared node up, so every input sees the same path; keeper 0.42/2 um, so one 0.84 um tick PMOS flips the node within the shortest tick pulse at ss_1v62_m40')
 for k, t in enumerate([f'tick{k}' for k in range(8)] + ['tickb']):
     mos(f'MPO{k}', 'p', 'orx', t, 'VDD', 'VDD', P['orp'])
 mos('MNOR', 'n', 'orx', 'FRST', 'VSS', 'VSS', P['n'])

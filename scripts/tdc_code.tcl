@@ -50,7 +50,9 @@ proc tdc_code::ones {word} {
     return $count
 }
 
-# Tick index C of SP1, the first tick after STOP. A negative index (STOP
+# Tick index C of SP1, the first tick after STOP. The ring freezes 4 to 11
+# rises after SP1's tick, so the count steps back by the phase difference
+# modulo eight, plus eight when that is under four. A negative index (STOP
 # before the first tick) reads as 0 and C saturates at 8191, as in the RTL.
 proc tdc_code::coarse {wraps count ring sample} {
     integer_in $wraps 0 63 "wrap count"
@@ -58,7 +60,11 @@ proc tdc_code::coarse {wraps count ring sample} {
     set frozen [phase $ring]
     set stop_phase [expr {([phase $sample] + 1) % 8}]
     set ticks [expr {8 * (32 * $wraps + $count - 1) + $frozen}]
-    set c [expr {$ticks - (($frozen - $stop_phase) & 7)}]
+    set back [expr {($frozen - $stop_phase) & 7}]
+    if {$back < 4} {
+        incr back 8
+    }
+    set c [expr {$ticks - $back}]
     return [expr {$c < 0 ? 0 : min($c, 8191)}]
 }
 

@@ -38,17 +38,29 @@ test ones-bubble {ones are counted, not the thermometer edge} {
 
 # coarse count
 
-test coarse-no-wrap {frozen at phase 2, count 3, STOP after phase 6} {
+test coarse-no-wrap {frozen at phase 2, count 3, SP1 at phase 7: the phases are 3 apart, so the ring froze 11 rises after SP1} {
     tdc_code::coarse 0 3 0x87 0x78
-} 15
+} 7
 
-test coarse-wrap {one wrap, count 5, frozen at 3, SP1 at phase 0} {
+test coarse-wrap {one wrap, count 5, frozen at 3, SP1 at phase 0: 3 apart, so 11 rises} {
     tdc_code::coarse 1 5 0x0f 0xf0
-} 288
+} 280
 
-test coarse-back-sign {frozen at phase 0 with SP1 at phase 5 steps back 3, not 5} {
+test coarse-back-sign {frozen at phase 0 with SP1 at phase 5 steps back 11, not 5: 8 - 11 reads as 0} {
     tdc_code::coarse 0 2 0xe1 0x1e
-} 5
+} 0
+
+test coarse-back-sign-window {frozen at phase 0 with SP1 at phase 3 steps back 5, not 3 or 11} {
+    tdc_code::coarse 0 3 0xe1 0x87
+} 11
+
+test coarse-window-low {phases 4 apart: the ring froze 4 rises after SP1, not 12} {
+    tdc_code::coarse 0 3 0x87 0x3c
+} 14
+
+test coarse-window-high {frozen at phase 3, SP1 at phase 0, count 3: 11 rises back, not 3} {
+    tdc_code::coarse 0 3 0x0f 0xf0
+} 8
 
 test coarse-before-first {STOP before the first tick reads as 0} {
     tdc_code::coarse 0 0 0xf0 0xf0

@@ -287,7 +287,8 @@ test file-order {the files may come in either order} {
 
 test agrees-with-reference {codes match the reference arithmetic on the stand-in state} {
     set run [ctrl_vcd::read $codes_vcd $tests_vcd]
-    set c [tdc_code::coarse 0 3 0x87 0x78]
+    # frozen at phase 3 and SP1 at phase 7: four rises back, so C is 15 as the stand-in's codes assume
+    set c [tdc_code::coarse 0 3 0x0f 0x78]
     set groups {}
     for {set pair 0} {$pair < 9} {incr pair} {
         set sel [expr {$pair < 8 ? $pair : 0}]
