@@ -135,7 +135,8 @@ Each slot starts with FRST, which resets the column. ARM rises and enables the c
 the START latch is then released. START starts the ring. STOP is taken only once START has been
 seen, so a dark count that ends before START gives no code. The eight STOP samplers record the ring
 state at STOP (SMP), which names the tick after STOP (SP1), and the ring freezes a fixed delay after
-SP1. Each sampler's latch sources are precharged with its outputs while its clock is low, so every
+SP1, 7 or 8 ring rises later at the ten corners run. The controller reads that count of rises
+from the frozen phase and SP1's phase modulo eight, and takes it to lie between 4 and 11. Each sampler's latch sources are precharged with its outputs while its clock is low, so every
 sampler decides at the same point after its clock, whatever the ring did before. A sampler
 finishes its decision before the delayed tick reaches the gate that SMP opens, also when STOP comes
 a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code does not fall as
@@ -289,10 +290,20 @@ The circuit's first ring period has not been compared with it.
      - 0.118 LSB
      - 0.176 LSB
 
-At ff_1v98_m40 and ss_1v62_125 the block runs show the ring freezing one tick too late, which puts
-every coarse count one period high, and at ss_1v62_m40 the residue block's SP1 never rises. The
-model's sweep stops on both faults, so those corners have no linearity figures until the residue
-block is mended.
+   * - fs_1v62_m40 (crossed)
+     - 12.191 ps
+     - 0.113 LSB
+     - 0.188 LSB
+     - 0.113 LSB
+     - 0.188 LSB
+
+The fs_1v62_m40 row is the model's sweep at that crossed corner on the present column (run of
+16:04 on 2026-12-22), where the ring rises 8 times after SP1's tick before it freezes; with the
+controller's count back of 4 to 11 rises it passes its 40 timed checks with no missing code. The
+tt_1v80_27 row predates the residue block's and the amplifier's changes of 2026-12-21 and 22. At
+ss_1v62_125 and ss_1v62_m40 the block runs stop at the Vernier's edge search (a history of about
+0.6 ps in the first arbiter, listed as model_vernier_edge), so those corners have no linearity
+figures.
 
 .. image:: plots/model_inl.png
    :alt: INL of the model over the full range before and after correction
@@ -343,15 +354,18 @@ CI are in the README and in ``signoff/pending``.
 Known limitations
 -----------------
 
-- The residue block's SP1 never rises at ss_1v62_m40, and the ring freezes one tick too late at
-  ff_1v98_m40 and ss_1v62_125, which puts every coarse count one period high there. Both were
-  found by the model's block runs and are not mended yet.
+- At ss_1v62_m40 a test-mode pair code saturates at the Vernier's 24 stages, so that corner's step
+  count reads short and the code falls by 1 LSB across a coarse boundary (steady-tick run started
+  16:29 on 2026-12-22).
+- The model's block runs stop at the Vernier's edge search at ss_1v62_125 and ss_1v62_m40, so the
+  model has no parameters there.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,
   ends after the delayed tick arrives, so SP1 can come late there (sampler bench, CI run on 1f13a72).
 - The comparators' offsets move the zero-residue output interval by 158 ps at 1 sigma (CI run on
   1c4c381), which can push F(a) out of range on some dice.
-- With mismatch at fast transistors, 1.62 V and 125 C, 6 of 30 samples give no conversion,
-  because the phase detector's UP flag never sets. The mismatch rows run at typical only.
+- Outside the locked corners, the amplifier's gain at 10 to 40 ps residues reaches 4.63 with slow
+  transistors at -40 C and low resistors, where the reset delay falls to 67 ps, and 4.17 with fs
+  transistors at 1.62 V and 125 C (make crossed, 2026-12-22).
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver
   settings, because one corner costs about 14 CPU-hours. Only the near-tick and steady-tick
   benches' conversions have.

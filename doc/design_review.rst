@@ -50,7 +50,9 @@ Plan review
    * - DR5
      - A fixed freeze point cannot make the frozen count exact near a tick.
      - high
-     - SMP gives SP1's phase; the controller takes C = C_frozen - ((phase_frozen - p1) mod 8).
+     - SMP gives SP1's phase; the controller takes C = C_frozen - b, with b = (phase_frozen - p1)
+       mod 8, plus 8 when b is under 4: the ring freezes 7 or 8 rises after SP1's tick at the ten
+       corners run, and the plan's bound of fewer than 8 did not hold (case 8 below).
      - ``transfer`` bisects every code edge, so its STOP times come within 0.5 ps of the coarse
        boundary's tick; it prints ``code_reversals`` (row ``transfer_monotonic``).
    * - DR6
@@ -134,6 +136,22 @@ Second review
        which costs C1 four times C2's share; the gain fell to 3.84 at 250 ps.
      - Switches of 12 um; MIM load on X3 and S3.
      - ``ta_gain``, row ``ta_gain_fast_hot``.
+   * - 6
+     - With mismatch at ff, 1.62 V, 125 C, the UP flag missed its set pulse in 6 of 30 samples.
+     - Set delay's middle inverter at L 0.5 um: pulse about 260 ps.
+     - Rows ``ta_edges_st2_mismatch``, ``ta_edges_sp2_mismatch`` (typical in CI; ``make crossed``).
+   * - 7
+     - At ss_1v62_m40 the OR node's keeper beat the tick, so SP1 never rose.
+     - Keepers of 0.42/2 um on both OR nodes.
+     - Model's block runs (``make model``), run at the ten corners outside CI.
+   * - 8
+     - The ring froze 8 rises after SP1's tick at three corners, so coarse counts read a period high.
+     - The controller takes 4 to 11 rises, not 0 to 7.
+     - ``tests/code.test`` (coarse window), ``tests/ctrl.test`` (late freeze).
+   * - 9
+     - At ss_1v62_m40 a test-mode pair code saturates at 24, so K reads short.
+     - Not mended yet.
+     - ``make steady-tick CORNER=ss_1v62_m40``; rows ``f0_plus_k``, ``step_code_max`` (open).
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

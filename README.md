@@ -39,15 +39,15 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Bias settling after a 1 us supply ramp, and bias current | 2.24 us, 24.4 uA | 1.96 to 2.44 us, 15.7 to 26.7 uA | 5 us; 12 to 30 uA (own row) | CI run |
 | Four ring ticks over one Vernier step | 15.74 | 15.01 to 16.93 | 13.5 to 18 (own row) | CI run |
 | STOP-sampler decisions that end after the delayed tick, phases crossing 0 to 400 ps after the clock in 2 ps steps | 0 (124 ps to spare) | 0 ss_1v62_125 (273 ps) and ff_1v98_m40 (132 ps), 1 ss_1v62_m40 (142 ps late) | 0 (own row) | CI run |
-| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40, where SP1 never rises | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22, amplifier core before its switches were narrowed |
-| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes on the samplers before their source precharge and the earlier residue path, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); not run at ss_1v62_m40, where SP1 never rises | 0 (own row) | make steady-tick, runs started 23:43 on 2026-12-21, amplifier core before its switches were narrowed |
+| Code with STOP 20 to 0.5 ps before a tick, whole column: largest fall below a code already reached | 0 LSB, ST1 to SP1 21.0 ps at 0.5 ps before the tick (4 LSB before the tail bypass, run of 12:51 on 2026-12-21) | 0 LSB ff_1v98_m40 (20.3 ps) and ss_1v62_125 (56.9 ps); not run at ss_1v62_m40 | 1 LSB (own row) | make near-tick, runs started 00:16 (tt) and 01:00 on 2026-12-22, amplifier core before its switches were narrowed |
+| Codes never produced across a coarse boundary, STOP about 10 ns after START, points 10 to 15 ps apart, whole column with the test mode's step count and offset | 0; fine code 3 before the tick and 20 after it (8 codes on the samplers before their source precharge and the earlier residue path, fine code held at 0 for 70 ps) | 0 ss_1v62_125 (fine code 5 and 22) and ff_1v98_m40 (3 and 20); 0 ss_1v62_m40 (2 and 22), where the pair's test-mode code saturates at 24, K reads 19.25 and the code falls 1 LSB across the boundary | 0 (own row) | make steady-tick, runs started 23:43 on 2026-12-21, amplifier core before its switches were narrowed; ss_1v62_m40 started 16:29 on 2026-12-22 on the present column |
 | Drawn core: DRC, LVS, area, slope ratio of the core alone | clean, match, 30,637 um2, 3.90 | 3.85 to 4.01 | 3.84 to 4.16 (own row) | CI run, `signoff/tdc_ta_core.toml` (SIGNOFF PASS) |
 | Controller self-check around the model: failures, reset unknowns | 0, 0 | | 0, 0 | CI run |
 | Controller through the OpenROAD flow: route violations, setup and hold slack with 5% derate | 0; +0.45 ns slow, +6.55 ns fast; +0.59 ns slow, +0.14 ns fast | | 0; 0 ns; 0 ns | flow run of 21:02 |
 | Model against transistors, typical sweep across one coarse boundary | 3 LSB at most over 6 of the 20 points | | 1 LSB | make model POINTS=6, run of 21:42 |
-| Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction (the model's first ring period is not compared with the circuit, see Model) | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | not measured (residue block faults, see Model) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 |
+| Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction (the model's first ring period is not compared with the circuit, see Model) | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | fs_1v62_m40 (crossed) 12.19 ps, 0, 0.113 LSB, 0.188 LSB; ss_1v62_125 and ss_1v62_m40 stop at the Vernier's edge search (see Crossed corners) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 on 2026-12-20; fs_1v62_m40 16:04 on 2026-12-22 |
 | Dither step, PWL-driven pair conversions at the converged settings | 2.52 ps | 2.06 ps ff_1v98_m40, 3.23 ps ss_1v62_m40, 3.14 ps ss_1v62_125 | 0.2375 to 0.2625 LSB (own row, read by the column bench) | runs of 14:05 to 14:20 |
-| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | not run | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
+| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | ss_1v62_m40: pair 1's codes saturate at 24 in the steady-tick bench's own test mode (K 19.25), while the points' fine codes run from 2 to 22 over one tick (run started 16:29 on 2026-12-22) | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
 | Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
 
 The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks. These column runs predate the rework of the bias, phase detector and core, and have not been repeated since.
@@ -62,7 +62,7 @@ The whole-column rows are not measured in CI: at the converged settings one corn
 
 `model/tdc_column.sv` is a timed real-number model of the column with the column's own ports, so the controller drives it unchanged; `model/README.md` gives its equations. It takes 22 parameters (the tick of each phase, the residue offsets, the amplifier's gain and offset, the Vernier's step and offset, the dither step and a few delays) from a file that the block runs write at the corner. The block runs (`benches/model/`) simulate the ring with its loads, the residue block with the ring and the samplers in normal and test-mode conversions, the amplifier, and the Vernier with its code edges bisected. The `model` bench then converts 20 points of the typical sweep on the model and as many as asked on transistors (whole-column conversions with the controller acting), and codes both with the model's own step counts. The `model_sweep` bench lists every code edge of the model's full range and prints the INL and DNL before and after the step-count correction. The model takes the free-running ring's tick spacing from the first tick after START on. The circuit's first ring period has not been compared with it. The controller's self-check (`tests/ctrl_tb.sv`, the `logic` bench) now runs around the model.
 
-The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. Those runs predate the STOP samplers' source precharge and the residue block's present delays, and have not been repeated on them. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rises, because one tick PMOS cannot beat the OR node's keeper within the tick pulse, and at ff_1v98_m40 and ss_1v62_125 the ring freezes nine and eight ticks after SP1's tick instead of fewer than eight, so every coarse count there is one period high. Both are described in failure notes and listed in `signoff/pending`, and neither is fixed yet.
+The block runs cost about 17 CPU-minutes a corner and each transistor point about 6, so CI runs neither; `make model CORNER=... POINTS=N` and `make model-sweep CORNER=...` do. Their figures are in the datasheet (`doc/datasheet.rst`). At six of the twenty typical points the transistor column read codes 1 to 3 above the model's, because it moves to the next tick about 20 ps earlier than the model, whose sample point and residue offset come from the coarse rig's block run; the row stays open. Those runs predate the STOP samplers' source precharge and the residue block's present delays, and have not been repeated on them. The block runs found two faults of the residue block that the column bench, being out of CI, had never shown: at ss_1v62_m40 SP1 never rose, because one tick PMOS could not beat the OR node's keeper within the tick pulse, and at some corners the ring froze eight or nine rises after SP1's tick, where the controller assumed fewer than eight, so every coarse count there was one period high. Both are mended (see Crossed corners below). On the present column the block runs were repeated at all ten corners on 2026-12-22 (15:29 and 16:01), with no transistor points; at ss_1v62_125 and ss_1v62_m40 they stop at the Vernier's edge search (model_vernier_edge in `signoff/pending`).
 
 ### Controller through the flow
 
@@ -70,18 +70,27 @@ The block runs cost about 17 CPU-minutes a corner and each transistor point abou
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. Bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20. The ring and Vernier figures are from the runs of 13:40 on 2026-12-21, with the arbiters' tail bypass and before the STOP samplers' source precharge, which has not been run at these corners. The amplifier's (ta_gain on the extracted core, with 12 um switches and the inner-node load on C2's leg, ST1 and SP1 driven through the residue block's output inverters) are from the crossed ta_gain run of 04:43 on 2026-12-22 at ff_1v62_125 and, at the other five, from that run's deck with each corner's models (runs of 04:50 to 04:55). The STOP sampler's are from the runs of 01:09 on 2026-12-22, with its sources precharged; at sf_1v62_m40 its margin fell from 116 to 35 ps with the precharge. At ff_1v62_125, where C2 used to charge before the conversion, ta_late read 3.852 to 4.074 with C2 136 mV below C1R on the core before those changes (run of 09:10 on 2026-12-21); it was not run there again.
+`make crossed` runs each block's shortest bench at six corners that the locked four leave out: fast and hot at the lowest supply, slow and cold at the highest supply, each process corner against the opposite passives, and both skewed process corners. The runs are outside CI. The bias figures are from the runs of 14:31 and the comparator's from the runs of 16:16 on 2026-12-20; neither block has changed since. The STOP sampler's are from the runs of 01:09 on 2026-12-22, with its sources precharged (at sf_1v62_m40 its margin fell from 116 to 35 ps with the precharge). The rest are from runs on the present design, started on 2026-12-22: ring and Vernier at 15:23; the residue block from the model's block runs at 15:29, whose coarse rig carries no resistor or MIM capacitor, so the two passives corners read as their transistor twins there; the amplifier on the extracted core from the crossed ta_gain run at ff_1v62_125 at 15:23 (with its 30 mismatch samples) and, at the other five, from that run's deck with each corner's models at 16:02; ta_late and ta_wide at all six at 16:11.
 
-| Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Sampler decisions after the delayed tick | Amplifier gain, 10 to 250 ps |
-|---|---|---|---|---|---|
-| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.37 | 44.7 ps | 0 (margin 224 ps) | 3.944 to 4.103 |
-| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.08 | 24.0 ps | 0 (154 ps) | 3.886 to 3.953 |
-| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.90 | 11.0 ps | 1 (-142 ps, as at ss_1v62_m40) | 4.051 to 4.640 (over 4.16 from 10 to 40 ps) |
-| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.08 | 21.6 ps | 0 (132 ps) | 3.841 to 3.934 |
-| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.65 | 11.0 ps | 0 (35 ps) | 3.950 to 3.989 |
-| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.04 | 2.8 ps | 0 (100 ps) | 3.950 to 3.976 |
+| Corner | Bias settling, current | Ring ticks over a Vernier step | Comparator spread | Sampler decisions after the delayed tick | Residue block: SP1 after STOP, rises before the freeze | Amplifier gain, 10 to 250 ps |
+|---|---|---|---|---|---|---|
+| ff_1v62_125 | 1.55 us, 35.7 uA (over the 30 uA row) | 15.40 | 44.7 ps | 0 (margin 224 ps) | 1.32 ns, 7 | 3.946 to 4.105 |
+| ss_1v98_m40 | 3.09 us, 18.5 uA | 15.10 | 24.0 ps | 0 (154 ps) | 1.37 ns, 7 | 3.880 to 3.953 |
+| ss_1v62_m40_rclow | 1.49 us, 22.8 uA | 16.93 | 11.0 ps | 1 (-142 ps, as at ss_1v62_m40) | 2.02 ns, 8 | 4.049 to 4.627 (over 4.16 from 10 to 40 ps) |
+| ff_1v98_m40_rchigh | 4.04 us, 18.9 uA | 15.11 | 21.6 ps | 0 (132 ps) | 0.99 ns, 7 | 3.839 to 3.936 (0.001 under at 10 ps) |
+| sf_1v62_m40 | 1.99 us, 18.0 uA | 17.69 | 11.0 ps | 0 (35 ps) | 1.88 ns, 7 | 3.950 to 3.988 |
+| fs_1v62_m40 | 2.00 us, 19.5 uA | 16.08 | 2.8 ps | 0 (100 ps) | 1.75 ns, 8 | 3.949 to 3.980 |
 
-The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. The amplifier's gain moves with the passives' corner against the transistors' (high with low passives, low with high ones), and misses only at ss_1v62_m40_rclow. At the other crossings of process, supply and temperature it reads 3.951 to 4.035 at ss, 1.98 V, 125 C, 3.930 to 3.977 at ff, 1.62 V, -40 C and 3.938 to 4.083 at ff, 1.98 V, 125 C (the same deck, runs of 04:50). With mismatch at ff_1v62_125, 6 of the 30 samples give no conversion, because the phase detector's UP flag never sets (crossed_amplifier_mismatch in `signoff/pending`). The junction and wiring load on the capacitor nets, which does not scale with the MIM units, would move it that way, but the bias resistors' part was not separated from it. The misses stand in `signoff/pending` under keys of their own.
+What failed at the crossings, and what was done:
+
+- The phase detector, with mismatch at ff_1v62_125: 6 of 30 samples gave no conversion, because the UP flag's set pulse, behind the residue block's slower output edge, ended before the flag latch flipped. The set delay's middle inverter now has a 0.5 um channel, and all 30 samples convert (gain_fit 3.850 to 4.056). The rows `ta_edges_st2_mismatch` and `ta_edges_sp2_mismatch` keep the case: CI runs them at typical, and `make crossed` at the crossings.
+- The residue block: at ss_1v62_m40, a locked corner, SP1 never rose (the OR node's keeper beat the tick), so the column did not convert there (block runs of 2026-12-20). The keepers are now 0.42/2 um, and SP1 rises at all ten corners. At ss_1v62_m40 (and its rclow twin), ss_1v62_125 and fs_1v62_m40 the ring rises 8 times after SP1's tick before it freezes (7 at the other six corners), which the controller's count, which assumed fewer than 8, read as one ring period high. The controller now takes the freeze to come 4 to 11 rises after the tick; `tests/ctrl.test` runs its bench around the model with the freeze 8 rises after the tick, and the model's sweep at fs_1v62_m40 (16:04) passes its 40 timed checks with no missing code.
+- With SP1 rising at ss_1v62_m40, the steady-tick bench ran there (16:29): no code is missing, but the test-mode pair code saturates at 24, so the step count reads short and the code falls by 1 LSB across the boundary (failure note on the Vernier's range at ss_1v62_m40; rows f0_plus_k, step_code_max and transfer_monotonic in `signoff/pending`).
+- The amplifier at the passives' corners: the gain at small residues depends on the resistors, not the capacitors. Low resistors raise the bias current, and the reset delay Trd, which follows it, falls to 67 ps against 112 to 147 ps elsewhere, but a scratch run with Trd lengthened to 79 ps moved the gain at 10 ps only from 4.627 to 4.549, and with the bias resistor alone set to its high-corner length it reads 4.005 to 4.029 (the pedestal resistor alone changes nothing), so the excess comes with the larger bias current, by a path not found yet. The misses stand in `signoff/pending` (crossed_amplifier_passives), not mended. ta_late, which runs these corners at 125 C, reads 3.916 to 4.661 with C2 122.6 to 142.0 mV below C1R. It is over 4.16 at 10 ps with low resistors (4.661) and with fs transistors at 1.62 V (4.172, listed as crossed_amplifier_fs_hot); the excess at small residues when hot is the one that the failure note on the hot residue droop leaves unexplained. ta_wide reads 3.852 to 4.042.
+- The comparator's delay spread is over the project's 10 ps at five of the six, and the bias current over 30 uA at ff_1v62_125, as listed (crossed_comparator, crossed_bias_current).
+- The model's block runs stop at the Vernier's edge search at ss_1v62_m40 and ss_1v62_125: in successive conversions 3 ns apart, the first arbiter reads 1 and then 0 at an interval 0.6 ps longer. Listed (model_vernier_edge).
+
+The counter and the Vernier's monotonicity hold at all six, and the comparator gives one false edge after enable at each, as at the locked corners. At the other crossings of process, supply and temperature the gain reads 3.951 to 4.030 at ss, 1.98 V, 125 C, 3.930 to 3.977 at ff, 1.62 V, -40 C and 3.938 to 4.087 at ff, 1.98 V, 125 C (the same deck, runs of 16:02).
 
 ## Using it
 

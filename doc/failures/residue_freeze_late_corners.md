@@ -4,4 +4,6 @@
 
 **Cause.** The freeze follows SP1 through the phase delay, the selection gate, the OR node and the freeze latch, about 1.2 ns at tt_1v80_27 and ff_1v98_m40 and 1.9 ns at ss_1v62_125, and it does not scale with the tick: the tick shrinks by a quarter from tt_1v80_27 to ff_1v98_m40, and the path grows more than the tick at ss_1v62_125. The rule holds only at tt_1v80_27, with half a tick to spare (the eighth rise would have come 1291 ps after the tick).
 
-**Fix.** Not made yet. The ring must stop before the eighth rise at every corner, which comes 971 ps after the tick at ff_1v98_m40 and 1790 ps after it at ss_1v62_125, so 100 to 250 ps must come off the path from the selected tick to the freeze latch, and ss_1v62_m40 checked once its SP1 works. Until then the column's codes at both corners carry an offset of one period, and model_sweep fails there.
+**Fix.** The controller no longer assumes a freeze within eight rises. The freeze delay is a fixed chain of gates, and what varies over the corners is how many rises it spans, so the controller reads the count back from the phases modulo eight and adds eight when that is under four: it takes the freeze to come 4 to 11 rises after SP1's tick (`rtl/tdc_ctrl.sv`, and `tdc_code::coarse` for the benches). In the model's block runs on the present column (runs started 15:29 and 16:01 on 2026-12-22) the ring rises 7 times after the tick at tt_1v80_27, ff_1v98_m40, ff_1v62_125, ss_1v98_m40, ff_1v98_m40_rchigh and sf_1v62_m40, and 8 times at ss_1v62_125, ss_1v62_m40 (and its rclow twin) and fs_1v62_m40; ff_1v98_m40, at 9 in the runs of 2026-12-20, now reads 7, after the residue path's delays, the STOP samplers' precharge and the keeper changed in between. That leaves three rises of margin below and three above. The controller's bench around the model with the freeze 8 rises after the tick (`tests/ctrl.test`) reads 20 failures with the old arithmetic and none with the new, and the model's sweep at fs_1v62_m40 (16:04) passes its 40 timed checks with no missing code.
+
+**Rejected.** Taking time out of the path from the tick to the freeze latch. The phase delay in it must outlast the samplers' decision, and the block runs place the freeze 7.5 to 8.5 ticks after the tick over the corners run (halfway between the last rise and the next, by the bench's own definition), so even a path one tick shorter everywhere would keep only half a tick from the eighth rise where it is longest in ticks.

@@ -4,7 +4,6 @@
 
 **Cause.** Each tick drives one 0.84 um PMOS onto the OR node, which a keeper (0.42/0.5 um NMOS, gate from the node's inverter) holds low. At 1.62 V and -40 C the PMOS barely outdrives the keeper, so the node creeps up. A gated tick lasts only as long as its delayed phase is high (about 0.7 ns here), which is too short to flip the node. ST1's gate stays on once the STOP line is high, so ST1 does arrive, but 2.2 ns late.
 
-**Fix.** Not made yet. The keeper must lose to one tick PMOS well within the shortest tick pulse at ss_1v62_m40, for example with a longer keeper channel or a keeper that FRST alone enables, and ST1's OR node must get the same change so that the two paths stay matched. The column's conversions and the model's parameters at ss_1v62_m40 wait on it.
+**Fix.** Both OR nodes' keepers (MNOK for SP1, MNRK for ST1) are now 0.42/2 um in place of 0.42/0.5 um, which cuts the keeper's current about fourfold, and ST1's path takes the same change so that the two paths stay matched. In the model's block runs on the present column (runs started 15:29 and 16:01 on 2026-12-22), the normal conversion at ss_1v62_m40 gives ST1 1.98 ns and SP1 2.02 ns after STOP, and its test-mode conversions complete. SP1 rises at all six crossed corners and at the other three locked ones.
 
-**Attempt.** A keeper of 0.42/2 um in place of 0.42/0.5 um in both OR nodes, tried on scratch copies of the normal-conversion block run (22:39 to 22:48 on 2026-12-20). At ss_1v62_m40 ST1 then rose 2.06 ns and SP1 2.35 ns after STOP. At tt_1v80_27 both came about 42 ps sooner than with the present keeper, and the time from ST1 to SP1 moved by 0.6 ps. At ff_1v98_m40 both rose. It is not in the schematic yet, because it came after the last CI run and the column's other benches have not run on it. The 42 ps it takes off the freeze path is also about a third of what the late freeze at ff_1v98_m40 needs.
-
+**First attempt.** The same keeper on scratch copies of the normal-conversion block run (22:39 to 22:48 on 2026-12-20): at ss_1v62_m40 ST1 rose 2.06 ns and SP1 2.35 ns after STOP, and at tt_1v80_27 both came about 42 ps sooner than with the 0.5 um keeper, with the time from ST1 to SP1 moved by 0.6 ps. It waited for a CI run until 2026-12-22.
