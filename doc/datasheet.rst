@@ -136,8 +136,9 @@ the START latch is then released. START starts the ring. STOP is taken only once
 seen, so a dark count that ends before START gives no code. The eight STOP samplers record the ring
 state at STOP (SMP), which names the tick after STOP (SP1), and the ring freezes a fixed delay after
 SP1, 7 or 8 ring rises later at the ten corners run. The controller reads that count of rises
-from the frozen phase and SP1's phase modulo eight, and takes it to lie between 4 and 11. Each sampler's latch sources are precharged with its outputs while its clock is low, so every
-sampler decides at the same point after its clock, whatever the ring did before. A sampler
+from the frozen phase and SP1's phase modulo eight, and takes it to lie between 4 and 11. Each
+sampler's latch sources are precharged with its outputs while its clock is low, so every sampler
+decides at the same point after its clock, whatever the ring did before. A sampler
 finishes its decision before the delayed tick reaches the gate that SMP opens, also when STOP comes
 a fraction of a ps before a tick, so SP1 is the tick that SMP names and the code does not fall as
 STOP nears a tick. ST1 to SP1, the time from STOP to that tick plus a fixed offset a, drives the
@@ -213,7 +214,7 @@ fall most with the residue.
    :alt: Time-amplifier gain against residue at the four corners and at ff, 1.62 V, 125 C
 
 The plot is drawn by ``scripts/plot_gain.py`` from the ``ta_gain`` and ``ta_wide`` runs of the CI
-run on c19f55a (05:29 on 2026-12-22).
+run on 019f540 (17:10 on 2026-12-22).
 
 C1, C1R and C2 float from the end of FRST until STOP comes, which may be as late as 960 ns into a
 1 MS/s slot. No off channel into them holds a voltage, so C2 stays at ground and C1R keeps the
@@ -364,7 +365,7 @@ Known limitations
 - The comparators' offsets move the zero-residue output interval by 158 ps at 1 sigma (CI run on
   1c4c381), which can push F(a) out of range on some dice.
 - Outside the locked corners, the amplifier's gain at 10 to 40 ps residues reaches 4.63 with slow
-  transistors at -40 C and low resistors, where the reset delay falls to 67 ps, and 4.17 with fs
+  transistors at -40 C and low resistors, which raise the bias current, and 4.17 with fs
   transistors at 1.62 V and 125 C (make crossed, 2026-12-22).
 - The column bench (test mode, transfer sweep and span) has not been run at the converged solver
   settings, because one corner costs about 14 CPU-hours. Only the near-tick and steady-tick

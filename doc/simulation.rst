@@ -325,3 +325,14 @@ the same estimate. One other simulation shared the machine for its first two min
 CPU-minutes, 85 to 122 CPU seconds a run. The run on c19f55a (started 05:29), where ``ta_wide`` and
 ``ta_late`` take the input step on the pins too, took 27.7 minutes wall and 95.4 CPU-minutes
 (user 94.6, system 0.8) with nothing else on the machine.
+
+The CI run on 019f540 (started 17:10 on 2026-12-22), with the phase detector's longer set pulse,
+the residue block's longer OR keepers and the controller's count back of 4 to 11 rises, took 53.5
+minutes wall and 185.8 CPU-minutes (user 185.0, system 0.8), about 93 minutes wall at two cores by
+the same estimate, inside CI's 200 CPU-minutes and 120 minutes but with less to spare. Its 35
+``ta_gain`` runs took 134.4 CPU-minutes, 158 to 297 CPU seconds a run, twice those of the run on
+c19f55a. The decks are the same but for the phase detector, and the tt_1v80_27 deck of this run
+with the earlier phase detector took 199 CPU seconds against 193 with the present one, run side by
+side (started 17:58), so this session's machine runs these benches about twice as slowly; the
+ring_vernier runs, by contrast, took 107 to 118 CPU seconds. Two single-thread scratch runs
+shared the machine for three minutes near the end of the run.

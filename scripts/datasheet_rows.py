@@ -18,7 +18,7 @@ EXTRACTED = {'ta_gain', 'ta_gain_spread', 'ta_gain_tight', 'ta_edges_st2', 'ta_e
              'ta_zero_drift', 'ta_tout0', 'ta_tout0_mismatch', 'ta_wide_edges_st2',
              'ta_wide_edges_sp2', 'ta_gain_wide', 'ta_slope_ratio', 'core_slope_ratio',
              'ta_gain_late', 'ta_late_edges_st2', 'ta_late_edges_sp2', 'ta_late_headroom',
-             'ta_gain_fast_hot'}
+             'ta_gain_fast_hot', 'ta_edges_st2_mismatch', 'ta_edges_sp2_mismatch'}
 MODEL = {'model_agreement', 'model_inl'}
 LOGIC = {'logic_bench', 'logic_reset'}
 ROUTED = {'flow_routing', 'flow_setup', 'flow_hold'}

@@ -19,20 +19,20 @@ Each output of the column (PH, CNT, SMP, VT, DONE) may carry at most one sky130_
 
 Figures are from the schematic with fixed seeds, except those of the amplifier core, which is drawn and simulated from its extracted netlist. The rows that are not met stand in `signoff/pending` with their figures and reasons.
 
-"CI run" is `.ci/run` on a clean clone of commit c19f55a, started at 05:29 on 2026-12-22, with an empty HOME, on the amplifier core with 12 um switches and the inner-node load on C2's leg. The amplifier benches there drive ST1 and SP1 through the residue block's own output inverters, and SP1 carries the freeze latch's input, so SP1 reaches the amplifier about 4 ps after ST1 at zero residue and the zero-residue output interval now reads 20 to 32 ps (it read -10 to -1 ps with kit buffers on both). Against the run on 1c4c381 (04:55), only ta_wide and ta_late moved, by 0.01 at most, because they now take the input step on the pins as ta_gain does. Against the CI run on 9aa348c (02:14 on 2026-12-22), the other rows that changed are the supply current (169.8 to 169.6 uA for the column and buffers) and the bias settling (by 1 ns); the sampler row was read from the bench's log. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
+"CI run" is `.ci/run` on a clean clone of commit 019f540, started at 17:10 on 2026-12-22, with an empty HOME, with the phase detector's longer set pulse, the residue block's 0.42/2 um OR keepers and the controller's count back of 4 to 11 rises. The amplifier benches drive ST1 and SP1 through the residue block's own output inverters, and SP1 carries the freeze latch's input, so the zero-residue output interval reads 20 to 32 ps. Against the run on c19f55a (05:29 on 2026-12-22), the amplifier's figures moved by 0.03 at most (ss_1v62_125's top gain from 4.126 to 4.095), the worst zero-residue interval under mismatch from 366.7 to 380.6 ps, and the flow's setup slack from 0.45 to 0.37 ns; the rest are the same. Solver settings are the converged ones (trtol 1, reltol 1e-5, bypass off) unless the row says otherwise.
 
 | Figure | Typical (tt_1v80_27) | Other corners | Limit | Run |
 |---|---|---|---|---|
-| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.945 to 3.953 | ss_1v62_125 3.960 to 4.126, ss_1v62_m40 3.969 to 4.010, ff_1v98_m40 3.913 to 3.971 | 3.84 to 4.16 | CI run |
-| The same at fast transistors, 1.62 V and 125 C | | 3.944 to 4.103 | 3.84 to 4.16 (own row) | CI run |
-| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.951 to 4.023 at 125 C | ss_1v62_125 3.957 to 4.063, ff at 1.98 V and 125 C 3.937 to 4.080 | 3.84 to 4.16 (own row) | CI run |
+| Time-amplifier gain, residues 10 to 250 ps, extracted core | 3.943 to 3.958 | ss_1v62_125 3.960 to 4.095, ss_1v62_m40 3.967 to 3.996, ff_1v98_m40 3.910 to 3.972 | 3.84 to 4.16 | CI run |
+| The same at fast transistors, 1.62 V and 125 C | | 3.946 to 4.105 | 3.84 to 4.16 (own row) | CI run |
+| Gain with STOP 960 ns after FRST falls, 125 C, residues 10 and 250 ps, extracted core | 3.952 to 4.020 at 125 C | ss_1v62_125 3.957 to 4.068, ff at 1.98 V and 125 C 3.938 to 4.082 | 3.84 to 4.16 (own row) | CI run |
 | C1R above C2 when that conversion starts | 136.0 mV at 125 C | 129.8 mV ss_1v62_125, 145.4 mV ff at 1.98 V and 125 C | above 0 (own row) | CI run |
 | Slope ratio of C1 against C2 in the amplifier, extracted core | 4.00 | 3.96 to 4.01 | 3.84 to 4.16 (own row) | CI run |
-| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.946 to 3.957, ss_1v62_m40 3.964 to 3.967 | 3.84 to 4.16 (own row, slow corners) | CI run |
+| Gain, residues 300 to 500 ps, extracted core | | ss_1v62_125 3.945 to 3.957, ss_1v62_m40 3.964 to 3.967 | 3.84 to 4.16 (own row, slow corners) | CI run |
 | Gain spread, 30 mismatch samples, extracted core | 0.62% | | 1% | CI run |
-| Zero-residue output interval, and its spread over the run | 23.9 ps, 0.04 ps | 20.2 to 32.1 ps, 0.01 to 0.11 ps | 40 ps, 0.5 ps (own rows) | CI run |
-| Zero-residue output interval over 30 mismatch samples | -243 to +367 ps (1 sigma 158 ps) | | 40 ps (own row) | CI run |
-| Reset delay Trd, extracted core | 128 ps | 112 to 144 ps | 80 to 150 ps (plan) | CI run |
+| Zero-residue output interval, and its spread over the run | 23.7 ps | 20.1 to 32.0 ps; spread 0.02 to 0.1 ps over the four corners | 40 ps, 0.5 ps (own rows) | CI run |
+| Zero-residue output interval over 30 mismatch samples | -243.5 to +380.6 ps | | 40 ps (own row) | CI run |
+| Reset delay Trd, extracted core | 128 ps | 112 to 144 ps (67 ps at ss_1v62_m40_rclow, see Crossed corners) | 80 to 150 ps (plan) | CI run |
 | Comparator delay spread, 0.05 to 0.65 V, INN floating on 200 fF | 16.3 ps | 56.3 ps ss_1v62_125, 12.2 ps ss_1v62_m40, 14.0 ps ff_1v98_m40 | 10 ps (own row) | CI run |
 | Comparator false edges after enable, one input at 0 V | 1 | 1 at every corner | 0 (own row) | CI run |
 | Average supply current, 1 MS/s, 20 ns | missed: column and the controller's output buffers 169.6 uA; with the controller's logic (flow estimate 2.17 mW) 1377 uA, far over 300 uA (see Controller through the flow) | | 300 uA | CI run |
@@ -132,9 +132,9 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | 30 ns of the test-mode window, trtol 1, bypass on | 1,296 points, 65 CPU s (1,915 points at ff_1v98_m40) | PWL-driven window deck |
 | column bench span part, bypass on, reltol 1e-3 | 10,219 points, 583 CPU s | column run of 10:51 |
 | column bench sweep pass of 12 to 13 conversions, same settings | about 12,000 points, 670 CPU s | column run of 10:51 |
-| ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 91 to 122 CPU s with four runs at once, 62.5 CPU-minutes for its 35 runs | CI run on c19f55a |
-| ta_wide, one slow corner | 66 to 72 CPU s | CI run on c19f55a |
-| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 33 to 44 CPU s | CI run on c19f55a |
+| ta_gain, one corner or sample, five residues after an unmeasured slot, 20 ns of FRST, extracted core | 158 to 297 CPU s with four runs at once, 134.4 CPU-minutes for its 35 runs (91 to 122 CPU s and 62.5 CPU-minutes on the machine of the run on c19f55a) | CI run on 019f540 |
+| ta_wide, one slow corner | 122 CPU s (66 to 72 on the machine of the run on c19f55a) | CI run on 019f540 |
+| ta_late, one point at 125 C, four conversions over 3 us, extracted core | 61 to 65 CPU s (33 to 44 on the machine of the run on c19f55a) | CI run on 019f540 |
 | ring_vernier, one corner | 157 to 189 CPU s | CI run of 17:06 |
 | supply, one 3 us run | 593 CPU s | CI run of 17:06 |
 | near_tick, one corner: a free-running run, four rounds of eight short runs and six conversions | 5,078 CPU s at tt_1v80_27, 5,662 at ff_1v98_m40 and 3,618 at ss_1v62_125 with eight to thirteen runs sharing eight cores; about 1.6 GB a run | near-tick runs started 00:16 and 01:00 on 2026-12-22 |
@@ -142,7 +142,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 27.7 minutes wall, 95.4 CPU-minutes (user 94.6, system 0.8), with nothing else on the machine | CI run on c19f55a, started 05:29 on 2026-12-22, ta_wide and ta_late on pin intervals |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 53.5 minutes wall, 185.8 CPU-minutes (user 185.0, system 0.8), with nothing else on the machine but two single-thread scratch runs for three minutes near its end; about 93 minutes wall at two cores counted from the CPU time. The amplifier benches took twice the CPU of the run on c19f55a for the same decks: the tt_1v80_27 deck of this run with the earlier phase detector took 199 CPU s against 193 s with the present one, side by side (started 17:58), so the rise is this session's machine | CI run on 019f540, started 17:10 on 2026-12-22 |
+| the same on c19f55a | 27.7 minutes wall, 95.4 CPU-minutes (user 94.6, system 0.8), with nothing else on the machine | CI run on c19f55a, started 05:29 on 2026-12-22, ta_wide and ta_late on pin intervals |
 | the same on 1c4c381 | 27.5 minutes wall, 94.9 CPU-minutes (user 94.1, system 0.8), with one other simulation on the machine for its first two minutes | CI run on 1c4c381, started 04:55 on 2026-12-22, on the amplifier core with 12 um switches and C2's inner-node load |
 | the same on 9aa348c | 26.3 minutes wall, 89.6 CPU-minutes (user 88.9, system 0.7), with nothing else on the machine | CI run on 9aa348c, started 02:14 on 2026-12-22, the same row table as the run on 1f13a72 |
 | the same on 1f13a72 | 23.8 minutes wall, 79.5 CPU-minutes (user 78.8, system 0.7), with nothing else on the machine; ta_gain's run at tt_1v80_27 took 87 CPU s for the same figures as the earlier runs' 224 to 287, so the benches ran about three times faster here than on the machine of those runs | CI run on 1f13a72, started 01:43 on 2026-12-22 |
