@@ -15,9 +15,8 @@ for x, pin, name in (('u', 'ST1', 'UP'), ('d', 'SP1', 'DN')):
     X = x.upper()
     s.group(f'{pin} rising edge to a short set pulse')
     inv(s, X + '1', pin, x + 'd1', 0.84, 0.42, why='minimum, a light load on the input')
-    s.mos('MP' + X + '2', 'pfet_01v8', x + 'd2', x + 'd1', 'VDD', 'VDD', 0.84, P['set_l'],
-          why='L 0.5 um: a set pulse of about 260 ps at ff, 1.62 V, 125 C, which sets the flag behind a 60 ps input edge under mismatch')
-    s.mos('MN' + X + '2', 'nfet_01v8', x + 'd2', x + 'd1', 'VSS', 'VSS', 0.42, P['set_l'])
+    inv(s, X + '2', x + 'd1', x + 'd2', 0.84, 0.42, l=P['set_l'],
+        why='L 0.5 um: a set pulse of about 260 ps at ff, 1.62 V, 125 C, which sets the flag behind a 60 ps input edge under mismatch')
     inv(s, X + '3', x + 'd2', x + 'd3', 0.84, 0.42)
     nand(s, X + 'S', pin, x + 'd3', x + 'sb', 0.84, 0.84)
     inv(s, X + 'P', x + 'sb', x + 'set', 3.36, 1.68, why='drives the flag hard')

@@ -65,9 +65,9 @@ class Sheet:
         with open(path, 'w') as handle:
             handle.write('\n'.join(self.lines) + '\n')
 
-def inv(sheet, name, a, y, wp, wn, why=None, vdd='VDD', vss='VSS'):
-    sheet.mos('MP' + name, 'pfet_01v8', y, a, vdd, vdd, wp, 0.15, why=why)
-    sheet.mos('MN' + name, 'nfet_01v8', y, a, vss, vss, wn, 0.15)
+def inv(sheet, name, a, y, wp, wn, why=None, vdd='VDD', vss='VSS', l=0.15):
+    sheet.mos('MP' + name, 'pfet_01v8', y, a, vdd, vdd, wp, l, why=why)
+    sheet.mos('MN' + name, 'nfet_01v8', y, a, vss, vss, wn, l)
 
 def nand(sheet, name, a, b, y, wp, wn, why=None):
     mid = 'n_' + name.lower()
