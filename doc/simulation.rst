@@ -336,3 +336,9 @@ with the earlier phase detector took 199 CPU seconds against 193 with the presen
 side (started 17:58), so this session's machine runs these benches about twice as slowly; the
 ring_vernier runs, by contrast, took 107 to 118 CPU seconds. Two single-thread scratch runs
 shared the machine for three minutes near the end of the run.
+
+The CI run on ec1735a (started 18:25 on 2026-12-22; review changes only, the same figures) took
+56.4 minutes wall and 199.1 CPU-minutes (user 198.1, system 0.9) with nothing else on the
+machine, about 100 minutes wall at two cores by the same estimate. That is 0.9 CPU-minutes inside
+CI's budget of 200, with ``ta_gain``'s 35 runs at 148.7 CPU-minutes (163 to 311 CPU seconds a run),
+so on a machine as slow as this session's the budget has no room left for another amplifier run.
