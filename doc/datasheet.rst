@@ -348,7 +348,9 @@ Every row
 The table lists every row of the specification and of the project, with its figure, the corners
 it covers and the netlist it comes from. Rows marked not measured are those whose benches cost
 more than CI can give (the whole column and the model's block runs); their best figures outside
-CI are in the README and in ``signoff/pending``.
+CI are in the README and in ``signoff/pending``. A row whose ``signoff/pending`` reason opens
+with a result at one corner from a run outside CI gives that result, and reads missed at that
+corner where the result misses the limit.
 
 .. include:: datasheet_rows.rst
 
@@ -357,7 +359,8 @@ Known limitations
 
 - At ss_1v62_m40 a test-mode pair code saturates at the Vernier's 24 stages, so that corner's step
   count reads short and the code falls by 1 LSB across a coarse boundary (steady-tick run started
-  16:29 on 2026-12-22).
+  16:29 on 2026-12-22), so the fine-span row (12 to 20) is missed there, and the test-mode LSB
+  reads about 7 % high.
 - The model's block runs stop at the Vernier's edge search at ss_1v62_125 and ss_1v62_m40, so the
   model has no parameters there.
 - At ss_1v62_m40 a STOP sampler's slowest decision, with STOP within about 2 ps before a tick,

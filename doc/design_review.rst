@@ -151,7 +151,7 @@ Second review
    * - 9
      - At ss_1v62_m40 a test-mode pair code saturates at 24, so K reads short.
      - Not mended yet.
-     - ``make steady-tick CORNER=ss_1v62_m40``; rows ``f0_plus_k``, ``step_code_max`` (open).
+     - ``make steady-tick CORNER=ss_1v62_m40``; rows ``f0_plus_k``, ``step_code_max``, ``fine_span`` (missed there), ``lsb_agreement`` (about 7 % high there) (open).
 
 Review of the first circuits and the revised plan
 -------------------------------------------------

@@ -47,8 +47,8 @@ Figures are from the schematic with fixed seeds, except those of the amplifier c
 | Model against transistors, typical sweep across one coarse boundary | 3 LSB at most over 6 of the 20 points | | 1 LSB | make model POINTS=6, run of 21:42 |
 | Model, full range 0.3 to 39.7 ns: LSB, missing codes, INL and DNL after correction (the model's first ring period is not compared with the circuit, see Model) | 10.08 ps, 0, 0.118 LSB, 0.176 LSB | fs_1v62_m40 (crossed) 12.19 ps, 0, 0.113 LSB, 0.188 LSB; ss_1v62_125 and ss_1v62_m40 stop at the Vernier's edge search (see Crossed corners) | INL 2 LSB (stretch) | make model-sweep, run of 21:44 on 2026-12-20; fs_1v62_m40 16:04 on 2026-12-22 |
 | Dither step, PWL-driven pair conversions at the converged settings | 2.52 ps | 2.06 ps ff_1v98_m40, 3.23 ps ss_1v62_m40, 3.14 ps ss_1v62_125 | 0.2375 to 0.2625 LSB (own row, read by the column bench) | runs of 14:05 to 14:20 |
-| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | ss_1v62_m40: pair 1's codes saturate at 24 in the steady-tick bench's own test mode (K 19.25), while the points' fine codes run from 2 to 22 over one tick (run started 16:29 on 2026-12-22) | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
-| Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured | see `signoff/pending` | |
+| Fine codes per coarse step (test mode, K_k) | 16.25 to 16.75 (K_0 14.25, see below) | ss_1v62_m40: pair 1's codes saturate at 24 in the steady-tick bench's own test mode (K 19.25), while the points' fine codes run from 2 to 22 over one tick (run started 16:29 on 2026-12-22); missed: about 20.6 codes a tick, over 20 | 12 to 20 | column test-mode part, bypass on, started 11:33, on the earlier amplifier |
+| Whole column rows: DNL, missing codes, LSB agreement, span linearity, LSB | not measured | not measured; at ss_1v62_m40 the test-mode LSB reads about 7 % high (K 19.25 against about 20.6 codes a tick) | see `signoff/pending` | |
 
 The whole-column rows are not measured in CI: at the converged settings one corner of the column bench costs about 14 CPU-hours, over CI's budget of 200 CPU-minutes (`doc/simulation.rst`). A first run of the column bench at tt_1v80_27 at unconverged settings (bypass on, reltol 1e-3; started 10:51) shows the column converting. Its locating pass over 3.000 to 3.396 ns read fine counts falling by 3 to 4 every 36 ps with the coarse count rising by one at each tick, and its span part read coarse counts 1, 61, 120, 179 and 238 for 0.3, 10.3, 20.1, 29.9 and 39.7 ns (6.015 ticks a ns, tau 166.2 ps), a HIT with the right count for a return 10 ns after a dark count, and no HIT for the dark count alone. Its test mode stopped at the bench's time limit of that run, so the test-mode part was run again alone at the same settings (started 11:33, 3,558 CPU s, 50,217 points). It counted tau = 165.7 ps in the window, read the same-phase code F0 = 4.0 (residue 36.5 ps), pair codes of 20 and 21 and step counts K_1 to K_7 of 16.25 to 16.75, so the test-mode LSB came out 10.22 ps (10.04 ps with K_0 taken like the others). F0 + K stayed at 20.75 or less, no step timed out, and the step counts read back from the record matched the controller's own weights. The first pair conversion read 12 because it came before the comparators had settled after ARM (see the failure note on the first test-mode pair); the controller now raises WIN 20 ns after ARM, which has not been re-run on the whole column. The dither step read 2.18 ps, 0.21 LSB, below the 0.2375 the row asks. These column runs predate the rework of the bias, phase detector and core, and have not been repeated since.
 
