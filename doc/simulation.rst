@@ -342,3 +342,10 @@ The CI run on ec1735a (started 18:25 on 2026-12-22; review changes only, the sam
 machine, about 100 minutes wall at two cores by the same estimate. That is 0.9 CPU-minutes inside
 CI's budget of 200, with ``ta_gain``'s 35 runs at 148.7 CPU-minutes (163 to 311 CPU seconds a run),
 so on a machine as slow as this session's the budget has no room left for another amplifier run.
+
+The CI run on 95bba01 (started 12:33 on 2026-12-23; documents only, the same row figures) took
+23.6 minutes wall and 75.6 CPU-minutes (user 74.9, system 0.7) with nothing else on the machine,
+about 38 minutes wall at two cores by the same estimate, with ``ta_gain``'s 35 runs at 49.7
+CPU-minutes (75 to 106 CPU seconds a run). The same decks took 2.6 times the CPU on the machine of
+the run on ec1735a, so the budget of 200 CPU-minutes holds only on machines at most that much
+slower than this one.
