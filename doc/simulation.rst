@@ -312,7 +312,7 @@ The CI run on 1f13a72 (started 01:43 on 2026-12-22), with the STOP samplers' sou
 the residue block's present delays, took 23.8 minutes wall and 79.5 CPU-minutes (user 78.8,
 system 0.7) with nothing else on the machine, about 40 minutes wall at two cores by the same
 estimate. Its ``ta_gain`` run at tt_1v80_27 took 87 CPU seconds against 224 to 287 in the earlier
-runs, for the same figures, so this session's machine ran the same benches about three times
+runs, for the same figures, so that run's machine ran the same benches about three times
 faster; the CPU figures of runs on different sessions' machines do not compare. The run on 9aa348c (started
 02:14, the benches' argument check moved into ``scripts/tdc_rig.tcl``, the same row table) took
 26.3 minutes wall and 89.6 CPU-minutes (user 88.9, system 0.7).
@@ -333,7 +333,7 @@ the same estimate, inside CI's 200 CPU-minutes and 120 minutes but with less to 
 ``ta_gain`` runs took 134.4 CPU-minutes, 158 to 297 CPU seconds a run, twice those of the run on
 c19f55a. The decks are the same but for the phase detector, and the tt_1v80_27 deck of this run
 with the earlier phase detector took 199 CPU seconds against 193 with the present one, run side by
-side (started 17:58), so this session's machine runs these benches about twice as slowly; the
+side (started 17:58), so that run's machine ran these benches about twice as slowly; the
 ring_vernier runs, by contrast, took 107 to 118 CPU seconds. Two single-thread scratch runs
 shared the machine for three minutes near the end of the run.
 
@@ -341,11 +341,11 @@ The CI run on ec1735a (started 18:25 on 2026-12-22; review changes only, the sam
 56.4 minutes wall and 199.1 CPU-minutes (user 198.1, system 0.9) with nothing else on the
 machine, about 100 minutes wall at two cores by the same estimate. That is 0.9 CPU-minutes inside
 CI's budget of 200, with ``ta_gain``'s 35 runs at 148.7 CPU-minutes (163 to 311 CPU seconds a run),
-so on a machine as slow as this session's the budget has no room left for another amplifier run.
+so on a machine as slow as that run's the budget has no room left for another amplifier run.
 
 The CI run on 95bba01 (started 12:33 on 2026-12-23; documents only, the same row figures) took
 23.6 minutes wall and 75.6 CPU-minutes (user 74.9, system 0.7) with nothing else on the machine,
 about 38 minutes wall at two cores by the same estimate, with ``ta_gain``'s 35 runs at 49.7
 CPU-minutes (75 to 106 CPU seconds a run). The same decks took 2.6 times the CPU on the machine of
 the run on ec1735a, so the budget of 200 CPU-minutes holds only on machines at most that much
-slower than this one.
+slower than the one of the run on 95bba01.
