@@ -64,13 +64,13 @@ def limit_text(row):
 
 
 def pending_reasons(path='signoff/pending'):
-    """Each pending row's reason, by the row's name (the key's last part)."""
+    """Each pending row's reason, by its key (such as potter_tdc:spec:fine_span)."""
     reasons = {}
     with open(path) as handle:
         for line in handle:
             parts = line.split(None, 1)
             if len(parts) == 2 and not line.startswith('#'):
-                reasons[parts[0].split(':')[-1]] = parts[1].strip()
+                reasons[parts[0]] = parts[1].strip()
     return reasons
 
 
@@ -88,8 +88,6 @@ def outside_ci(reason):
 
 
 def status(row, values):
-    if not values:
-        return 'not measured'
     low = row.get('min', float('-inf'))
     high = row.get('max', float('inf'))
     met = all(low <= v <= high for v in values)
@@ -161,13 +159,12 @@ def main():
             found = values.get(row['name'], [])
             numbers = [v for v, _ in found]
             wheres = [w for _, w in found]
-            verdict = status(row, numbers)
-            if row['name'] in ESTIMATED and numbers:
-                figure = ESTIMATED[row['name']](row, numbers, wheres, build)
-            elif numbers:
-                figure = figure_text(row, numbers, wheres)
+            if not numbers:
+                verdict, figure = outside_ci(reasons.get(f"{name}:spec:{row['name']}"))
+            elif row['name'] in ESTIMATED:
+                verdict, figure = status(row, numbers), ESTIMATED[row['name']](row, numbers, wheres, build)
             else:
-                verdict, figure = outside_ci(reasons.get(row['name']))
+                verdict, figure = status(row, numbers), figure_text(row, numbers, wheres)
             lines += [f"   * - {row['about']} ({row['name']})",
                       f'     - {limit_text(row)}',
                       f'     - {figure}',
