@@ -346,6 +346,9 @@ so on a machine as slow as that run's the budget has no room left for another am
 The CI run on 95bba01 (started 12:33 on 2026-12-23; documents only, the same row figures) took
 23.6 minutes wall and 75.6 CPU-minutes (user 74.9, system 0.7) with nothing else on the machine,
 about 38 minutes wall at two cores by the same estimate, with ``ta_gain``'s 35 runs at 49.7
-CPU-minutes (75 to 106 CPU seconds a run). The same decks took 2.6 times the CPU on the machine of
-the run on ec1735a, so the budget of 200 CPU-minutes holds only on machines at most that much
-slower than the one of the run on 95bba01.
+CPU-minutes (75 to 106 CPU seconds a run). The run on da7b770 (started 13:04; one review change to the
+row-table generator, which CI does not run) took 23.8 minutes wall and 78.9 CPU-minutes (user
+78.2, system 0.7), about 40 minutes wall at two cores, with ``ta_gain``'s runs at 51.5
+CPU-minutes. The same decks took about 2.5 times the CPU on the machine of the run on ec1735a,
+so the budget of 200 CPU-minutes holds only on machines at most that much slower than the one of
+the run on da7b770.

@@ -142,7 +142,8 @@ ngspice evaluates every device at every time point, and each SKY130 MOSFET bring
 | sampler, one corner: 201 crossings and the phase delay | 58 to 66 CPU s | CI run |
 | flow, the OpenROAD flow on the controller, one thread | 1,160 to 1,700 CPU s | flow runs of 19:16 to 21:02 |
 | the model's block runs, one corner | 834 to 1,054 CPU s | model runs of 20:56 to 21:44 |
-| whole CI on a clean clone, 8 cores, at most four simulations at once | 23.6 minutes wall, 75.6 CPU-minutes (user 74.9, system 0.7), with nothing else on the machine; about 38 minutes wall at two cores counted from the CPU time. ta_gain's 35 runs took 49.7 CPU-minutes, 75 to 106 CPU s a run, 2.6 times less CPU than on the machine of the run on ec1735a | CI run on 95bba01, started 12:33 on 2026-12-23, documents only, the same row figures as the run on ec1735a |
+| whole CI on a clean clone, 8 cores, at most four simulations at once | 23.8 minutes wall, 78.9 CPU-minutes (user 78.2, system 0.7), with nothing else on the machine; about 40 minutes wall at two cores counted from the CPU time. ta_gain's 35 runs took 51.5 CPU-minutes, 75 to 102 CPU s a run, about 2.5 times less CPU than on the machine of the run on ec1735a | CI run on da7b770, started 13:04 on 2026-12-23, documents and the row-table generator only, the same row figures as the run on ec1735a |
+| the same on 95bba01 | 23.6 minutes wall, 75.6 CPU-minutes (user 74.9, system 0.7), with nothing else on the machine; ta_gain's 35 runs 49.7 CPU-minutes | CI run on 95bba01, started 12:33 on 2026-12-23 |
 | the same on ec1735a | 56.4 minutes wall, 199.1 CPU-minutes (user 198.1, system 0.9), with nothing else on the machine; about 100 minutes wall at two cores counted from the CPU time. That is 0.9 CPU-minutes inside the budget of 200: ta_gain's 35 runs took 148.7 CPU-minutes, 163 to 311 CPU s a run, on that run's machine, which ran the amplifier benches about twice as slowly as the machine of the run on c19f55a (see below) | CI run on ec1735a, started 18:25 on 2026-12-22, the same figures as the run on 019f540 |
 | the same on 019f540 | 53.5 minutes wall, 185.8 CPU-minutes (user 185.0, system 0.8), with nothing else on the machine but two single-thread scratch runs for three minutes near its end; about 93 minutes wall at two cores counted from the CPU time. The amplifier benches took twice the CPU of the run on c19f55a for the same decks: the tt_1v80_27 deck of this run with the earlier phase detector took 199 CPU s against 193 s with the present one, side by side (started 17:58), so the rise was that run's machine | CI run on 019f540, started 17:10 on 2026-12-22 |
 | the same on c19f55a | 27.7 minutes wall, 95.4 CPU-minutes (user 94.6, system 0.8), with nothing else on the machine | CI run on c19f55a, started 05:29 on 2026-12-22, ta_wide and ta_late on pin intervals |
